@@ -1,0 +1,124 @@
+"""Settling time from the CLK edge to the last exit from the error band."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from hensta.waves import WaveError, read_wrdata
+
+
+def rising_edges(time, clock, threshold):
+    """Times where clock crosses threshold going up, by linear interpolation."""
+    above = clock > threshold
+    indices = np.where(~above[:-1] & above[1:])[0]
+    edges = []
+    for index in indices:
+        fraction = (threshold - clock[index]) / (clock[index + 1] - clock[index])
+        edges.append(time[index] + fraction * (time[index + 1] - time[index]))
+    return edges
+
+
+def settling_time(time, out, start, stop, band, final_window=100e-9):
+    """Time from start to the last moment in [start, stop] where out lies outside final +- band.
+
+    The final value is the mean of out over the last final_window before stop, so an output that
+    is still moving at stop gives a settling time close to stop - start rather than a small one.
+    """
+    if stop <= start:
+        raise WaveError(f"empty window {start}..{stop}")
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 3:
+        raise WaveError(f"fewer than three points in {start}..{stop}")
+    tail = (time >= stop - final_window) & (time <= stop)
+    if not np.any(tail):
+        raise WaveError(f"no points in the last {final_window} s before {stop}")
+    final = float(np.mean(out[tail]))
+    t = time[window]
+    error = np.abs(out[window] - final)
+    outside = np.where(error > band)[0]
+    if len(outside) == 0:
+        return 0.0, final
+    last = outside[-1]
+    if last + 1 >= len(t):
+        return float(t[-1] - start), final
+    # interpolate the crossing back into the band
+    e0, e1 = error[last], error[last + 1]
+    fraction = (e0 - band) / (e0 - e1) if e0 != e1 else 0.0
+    crossing = t[last] + fraction * (t[last + 1] - t[last])
+    return float(crossing - start), final
+
+
+def measure(path, band_per_gain=1.25e-3, skip_first=True):
+    """Settling times for every CLK rising edge in a settle bench's wrdata file.
+
+    The file holds v(out), v(clk), v(gain) and v(vddref). The band is gain * band_per_gain
+    (5 mV on gain 4, 2.5 mV on gain 2).
+    """
+    time, waves = read_wrdata(path, ["out", "clk", "gain", "vddref"])
+    gain = float(np.median(waves["gain"]))
+    if gain not in (2.0, 4.0):
+        raise WaveError(f"{path}: gain {gain} is neither 2 nor 4")
+    threshold = 0.5 * float(np.median(waves["vddref"]))
+    edges = rising_edges(time, waves["clk"], threshold)
+    if skip_first:
+        edges = edges[1:]
+    if not edges:
+        raise WaveError(f"{path}: no CLK edge to measure")
+    band = gain * band_per_gain
+    results = []
+    for index, edge in enumerate(edges):
+        stop = edges[index + 1] if index + 1 < len(edges) else float(time[-1])
+        settle, final = settling_time(time, waves["out"], edge, stop, band)
+        results.append((edge, settle, final))
+    return gain, band, results
+
+
+def supply_up(time, supply, settled=0.99):
+    """First time after which the supply stays at or above settled times its final value."""
+    final = float(np.mean(supply[-max(2, len(supply) // 50):]))
+    if final <= 0:
+        raise WaveError("a supply never comes up")
+    below = np.where(supply < settled * final)[0]
+    if len(below) == 0:
+        return float(time[0])
+    if below[-1] + 1 >= len(time):
+        raise WaveError("a supply is still ramping at the end of the run")
+    return float(time[below[-1] + 1])
+
+
+def measure_startup(path, band=5e-3, final_window=1e-6):
+    """Time from the later supply reaching its level to OUT settled within band of its final value."""
+    time, waves = read_wrdata(path, ["out", "vdd", "vdda"])
+    start = max(supply_up(time, waves["vdd"]), supply_up(time, waves["vdda"]))
+    settle, final = settling_time(time, waves["out"], start, float(time[-1]), band, final_window)
+    return start, settle, final
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("file", nargs="?", help="wrdata file (default: settle.txt or startup.txt in $SIGNOFF_DIR)")
+    parser.add_argument("--startup", action="store_true", help="measure start-up instead of steps")
+    arguments = parser.parse_args(argv)
+    default = "startup.txt" if arguments.startup else "settle.txt"
+    path = arguments.file or os.path.join(os.environ.get("SIGNOFF_DIR", "."), default)
+    try:
+        if arguments.startup:
+            start, settle, final = measure_startup(path)
+            print(f"supplies up at {start * 1e6:.3f} us, OUT settled to {final:.4f} V")
+            print(f"startup_us = {settle * 1e6:.4f}")
+            return 0
+        gain, band, results = measure(path)
+    except WaveError as error:
+        print(f"settle: {error}", file=sys.stderr)
+        return 1
+    for edge, settle, final in results:
+        print(f"edge at {edge * 1e6:.3f} us: settled to {final:.4f} V +- {band * 1e3:.2f} mV "
+              f"in {settle * 1e6:.3f} us")
+    print(f"settle_us = {max(settle for _, settle, _ in results) * 1e6:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

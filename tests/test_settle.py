@@ -1,0 +1,73 @@
+import os
+
+import numpy as np
+import pytest
+
+from hensta import settle
+from hensta.waves import WaveError
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def settle_times(name):
+    gain, band, results = settle.measure(case(name))
+    return gain, band, [value for _, value, _ in results]
+
+
+def test_known_settling_both_directions():
+    # 50 ns delay plus tau ln(2.4 V / 5 mV), tau 0.1 us up and 0.2 us down
+    gain, band, times = settle_times("settle_up_fast.txt")
+    assert gain == 4 and band == pytest.approx(5e-3)
+    assert times[0] == pytest.approx(0.05e-6 + 0.1e-6 * np.log(480), abs=5e-9)
+    assert times[1] == pytest.approx(0.05e-6 + 0.2e-6 * np.log(480), abs=5e-9)
+
+
+def test_worst_edge_in_either_order(capsys):
+    for name in ("settle_up_fast.txt", "settle_down_fast.txt"):
+        assert settle.main([case(name)]) == 0
+        printed = capsys.readouterr().out
+        value = float(printed.split("settle_us = ")[1])
+        assert value == pytest.approx(0.05 + 0.2 * np.log(480), abs=0.005)
+
+
+def test_gain_two_uses_half_the_band():
+    gain, band, times = settle_times("settle_gain2.txt")
+    assert gain == 2 and band == pytest.approx(2.5e-3)
+    assert times[0] == pytest.approx(0.05e-6 + 0.1e-6 * np.log(960), abs=5e-9)
+
+
+def test_rising_edge_only():
+    time = np.linspace(0, 1, 101)
+    clock = np.where((time > 0.2) & (time < 0.5), 1.8, 0.0)
+    edges = settle.rising_edges(time, clock, 0.9)
+    assert len(edges) == 1 and edges[0] == pytest.approx(0.2, abs=0.011)
+
+
+def test_startup_from_the_later_supply_in_either_order():
+    expected = 23e-6 + 1e-6 * np.log(1.3 / 5e-3) - 21.9e-6
+    for name in ("startup_vdd_first.txt", "startup_vdda_first.txt"):
+        start, value, final = settle.measure_startup(case(name))
+        assert start == pytest.approx(21.9e-6, abs=30e-9)
+        assert value == pytest.approx(expected, abs=40e-9)
+
+
+def test_missing_and_garbled_inputs_fail(capsys):
+    with pytest.raises(WaveError):
+        settle.measure(case("no_such_file.txt"))
+    with pytest.raises(WaveError):
+        settle.measure(case("garbled.txt"))
+    with pytest.raises(WaveError):
+        settle.measure(case("startup_vdd_first.txt"))  # three columns, not four
+    assert settle.main([case("garbled.txt")]) == 1
+    assert "settle_us" not in capsys.readouterr().out
+
+
+def test_unmoving_output_at_window_end_reports_long_settling():
+    time = np.linspace(0, 2e-6, 2001)
+    out = np.where(time > 1e-6, 1.0 + (time - 1e-6) * 1e5, 1.0)  # still ramping at stop
+    value, _ = settle.settling_time(time, out, 1e-6, 2e-6, 5e-3)
+    assert value > 0.9e-6
