@@ -1,0 +1,33 @@
+* hensta_ladder: mid-stack bias taps on VDDA
+.subckt hensta_ladder VDDA VSS VCN VMID VCP VCL
+
+* string, 20 units of about 2.7 kOhm, 50 uA or more at every corner
+* Units are alike so that the tap ratios hold over res corners and temperature.
+XR1  VDDA n1   VSS sky130_fd_pr__res_high_po w=1 l=7
+XR2  n1   n2   VSS sky130_fd_pr__res_high_po w=1 l=7
+XR3  n2   n3   VSS sky130_fd_pr__res_high_po w=1 l=7
+XR4  n3   n4   VSS sky130_fd_pr__res_high_po w=1 l=7
+XR5  n4   n5   VSS sky130_fd_pr__res_high_po w=1 l=7
+XR6  n5   n6   VSS sky130_fd_pr__res_high_po w=1 l=7
+XR7  n6   VCN  VSS sky130_fd_pr__res_high_po w=1 l=7
+XR8  VCN  n8   VSS sky130_fd_pr__res_high_po w=1 l=7
+XR9  n8   n9   VSS sky130_fd_pr__res_high_po w=1 l=7
+XR10 n9   VMID VSS sky130_fd_pr__res_high_po w=1 l=7
+XR11 VMID n11  VSS sky130_fd_pr__res_high_po w=1 l=7
+XR12 n11  n12  VSS sky130_fd_pr__res_high_po w=1 l=7
+XR13 n12  VCP  VSS sky130_fd_pr__res_high_po w=1 l=7
+XR14 VCP  n14  VSS sky130_fd_pr__res_high_po w=1 l=7
+XR15 n14  n15  VSS sky130_fd_pr__res_high_po w=1 l=7
+XR16 n15  VCL  VSS sky130_fd_pr__res_high_po w=1 l=7
+XR17 VCL  n17  VSS sky130_fd_pr__res_high_po w=1 l=7
+XR18 n17  n18  VSS sky130_fd_pr__res_high_po w=1 l=7
+XR19 n18  n19  VSS sky130_fd_pr__res_high_po w=1 l=7
+XR20 n19  VSS  VSS sky130_fd_pr__res_high_po w=1 l=7
+
+* tap decoupling, about 2 fF/um2
+* VMID takes the charge that OUT couples into the stack, so it gets the most.
+XC1 VMID VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
+XC2 VCN  VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
+XC3 VCP  VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
+XC4 VCL  VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=1
+.ends hensta_ladder

@@ -1,0 +1,133 @@
+* hensta_output: stacked push-pull output stage with replica-loop cascode bias
+.subckt hensta_output VDDA VSS GP GN VMID VCP VCN IBP IBN OUT
+
+* main stack
+* 80 um: with MP1R, 100 um at L 0.5 gives 1 mS near 75 uA and 600 uA at 1.36 V at slow
+XMP1 XP GP VDDA VDDA sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
+* W/L 240 holds XP at VMID up to 600 uA with G2P still at 0.2 V at slow. L 0.35 keeps its
+* leakage low enough for the XP keeper when G2P is parked below VMID.
+XMP2 OUT G2P XP XP sky130_fd_pr__pfet_01v8 w=7 l=0.35 m=12 as=2.03 ad=2.03 ps=14.58 pd=14.58
+* W/L 160: under 0.14 V in triode at 525 uA
+XMN2 OUT G2N XN XN sky130_fd_pr__nfet_01v8 w=5 l=0.25 m=8 as=1.45 ad=1.45 ps=10.58 pd=10.58
+* 32 um: with MN1R, 40 um at L 0.5 gives 1.1 mS near 75 uA and 600 uA at 0.9 V at slow
+XMN1 XN GN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* replica stacks
+* The replicas are a quarter of the main stack, not a twentieth. At 5 uA of output current the
+* replica's own pole at XPR or XNR must stay well above the 16 to 24 MHz loop crossover.
+* one quarter of MP1
+XMP1R XPR GP VDDA VDDA sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
+* one quarter of MP2
+XMP2R OUT G2P XPR XPR sky130_fd_pr__pfet_01v8 w=7 l=0.35 m=3 as=2.03 ad=2.03 ps=14.58 pd=14.58
+* one quarter of MN2
+XMN2R OUT G2N XNR XNR sky130_fd_pr__nfet_01v8 w=5 l=0.25 m=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+* one quarter of MN1
+XMN1R XNR GN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* following clamps
+* Each clamp takes the OUT side of its cascode gate once the loop runs out of range. Its body is
+* the cascode's own well, which sits above (n-well) or below (p-well) both of its terminals, so
+* no junction forward-biases on either side of OUT.
+* W/L 20 on the OTA's 5 uA matches MP2 at 60 uA, so G2P is handed back near its loop value
+XMPF G2P G2P OUT XP sky130_fd_pr__pfet_01v8 w=7 l=0.35 m=1 as=2.03 ad=2.03 ps=14.58 pd=14.58
+* W/L 16 on the OTA's 5 uA matches MN2 at 50 uA
+XMNF G2N G2N OUT XN sky130_fd_pr__nfet_01v8 w=4 l=0.25 m=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* P loop: holds XPR at VMID through G2P
+* W/L 4 at 5 uA: the tail keeps 0.36 V at slow
+XMPBIAS IBP IBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 m=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* matches XMPBIAS, 5 uA tail
+XMPTAIL ptail IBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 m=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* W/L 12: near weak inversion at 2.5 uA, so the tail keeps its headroom at slow
+XMPA pout XPR ptail ptail sky130_fd_pr__pfet_01v8 w=6 l=0.5 m=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+* matches XMPA
+XMPB pref VMID ptail ptail sky130_fd_pr__pfet_01v8 w=6 l=0.5 m=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+* lvt keeps its source low enough that it stays under 1.7 V with G2P at its lowest
+XMPCA plimit VCP pout pout sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* matches XMPCA
+XMPCB pmirror VCP pref pref sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* G2P limiter, deep n-well. With the P side off the OTA would pull G2P to its tail, more than
+* 1.88 V above an OUT at 0. This follower stops it about 0.37 V below VMID at fast, and W/L 80
+* keeps that gap small so MP2 stays off.
+XMNLIM plimit VMID G2P G2P sky130_fd_pr__nfet_01v8_lvt w=5 l=0.25 m=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
+* L 2 for mirror accuracy at 2.5 uA
+XMNM1 pmirror pmirror VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* matches XMNM1
+XMNM2 psink pmirror VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* deep n-well, takes G2P up to VDDA - 0.8 V off the mirror
+XMNCP G2P VMID psink psink sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* N loop: holds XNR at VMID through G2N
+* W/L 2 at 5 uA
+XMNBIAS IBN IBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* matches XMNBIAS, 5 uA tail
+XMNTAIL ntail IBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* deep n-well, W/L 8 at 2.5 uA
+XMNA nout XNR ntail ntail sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* matches XMNA
+XMNB nref VMID ntail ntail sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* deep n-well, lvt to match XMPCA
+XMNCA nlimit VCN nout nout sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* matches XMNCA
+XMNCB nmirror VCN nref nref sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* G2N limiter, the mirror of XMNLIM. W/L 57 at L 0.35 stops G2N at VMID + 0.47 V at slow,
+* where MN2 leaks less than its keeper can hold.
+XMPLIM nlimit VMID G2N G2N sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
+* L 2 for mirror accuracy at 2.5 uA
+XMPM1 nmirror nmirror VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 m=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* matches XMPM1
+XMPM2 nsource nmirror VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 m=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* Two cascodes because G2N goes as low as OUT + 0.5 V. One at VMID holds nsource up when IBN is
+* off, and the lvt one at VCP takes the rest of the drop when G2N is low.
+XMPCN nstack VMID nsource nsource sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* see XMPCN
+XMPCN2 G2N VCP nstack nstack sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* loop compensation
+* about 0.2 pF each: 55 degrees or more at 5 uA, crossover 16 to 24 MHz
+XCGP G2P VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1
+XCGN G2N VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1
+
+* keepers
+* They hold the stack when IBP and IBN are off. 4 MOhm loads VMID by at most 0.45 uA a keeper.
+* The cascode gates go to VMID so MP2 and MN2 turn fully off. The replica keepers go to XP and
+* XN, so they carry almost nothing and load no tap.
+XRKXP1 XP kxp1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRKXP2 kxp1 kxp2 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRKXP3 kxp2 kxp3 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRKXP4 kxp3 VMID VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRKXN1 XN kxn1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRKXN2 kxn1 kxn2 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRKXN3 kxn2 kxn3 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRKXN4 kxn3 VMID VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRKGP1 G2P kgp1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRKGP2 kgp1 kgp2 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRKGP3 kgp2 kgp3 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRKGP4 kgp3 VMID VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRKGN1 G2N kgn1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRKGN2 kgn1 kgn2 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRKGN3 kgn2 kgn3 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRKGN4 kgn3 VMID VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRKXPR1 XPR XP VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRKXNR1 XNR XN VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+
+* p-well to deep n-well junctions, estimated
+* Capacitors stand in for the kit's pw2dn diode. Its series resistance stalls ngspice's operating
+* point and transient on nodes of this impedance.
+CJXN XN VDDA 40f
+CJXNR XNR VDDA 12f
+CJNTAIL ntail VDDA 10f
+CJNOUT nout VDDA 5f
+CJNREF nref VDDA 5f
+CJG2P G2P VDDA 5f
+CJPSINK psink VDDA 5f
+
+* wire load, estimated
+CWXP XP VSS 40f
+CWXN XN VSS 40f
+CWXPR XPR VSS 15f
+CWXNR XNR VSS 15f
+CWGP G2P VSS 20f
+CWGN G2N VSS 20f
+CWOUT OUT VSS 50f
+.ends hensta_output
