@@ -1,0 +1,114 @@
+* hensta_amp: folded first stage on VDD, stacked class-AB summing branch on VDDA
+.subckt hensta_amp VDD VDDA VSS INP INN OUT VMID VCN VCP VCL VBN VBNC VBT IBA GP GN
+
+* input pair, pfet_01v8_lvt on VDD
+* W L of 240 um2 a device keeps the pair's sigma near 1 mV. The well goes to VDD on purpose: near
+* 0 V input the body effect lifts the sources clear of the fold nodes at the fast corner, and near
+* 0.65 V it has almost vanished, so the tails keep their headroom at the slow corner.
+XM1 F1 INN S1 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 m=24 mult=24 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XM2 F2 INP S2 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 m=24 mult=24 as=5.8 ad=5.8 ps=40.58 pd=40.58
+
+* split tails, 12 uA each
+* Long and wide so that their mismatch through the degeneration stays near 0.4 mV at the input.
+XMT1 S1 VBT VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 m=6 mult=6 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XMT2 S2 VBT VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 m=6 mult=6 as=5.8 ad=5.8 ps=40.58 pd=40.58
+
+* source degeneration, about 16 kOhm
+* Cuts the pair's weak-inversion gm to about 90 uS, so the 24 uA tail slews 2 pF at 12 V/us
+* while the loop crosses over near 7 MHz at unity feedback.
+XRD1 S1 SM VSS sky130_fd_pr__res_high_po w=1 l=24
+XRD2 SM S2 VSS sky130_fd_pr__res_high_po w=1 l=24
+
+* fold sinks, 30 uA each from VBN (10 uA on W 40 L 8 in hensta_bias)
+* 1.25 times the whole tail, so that neither fold node starves in a full-scale step. W/L of 15
+* keeps them saturated with the fold nodes near 0.2 V, where the pair still has 0.1 V at 0 V input
+* and the fast corner.
+XMF1 F1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=8 m=8 mult=8 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XMF2 F2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=8 m=8 mult=8 as=4.35 ad=4.35 ps=30.58 pd=30.58
+
+* fold cascodes
+XMC1 C1 VBNC F1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=2 mult=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMC2 GN VBNC F2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=2 mult=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+
+* deep n-well cascode up to the VDDA mirror
+* Gate at VMID holds C1 near 1 V, so MC1 stays a 1.8 V device while PD sits near VDDA - 1.2 V.
+XMCH1 PD VMID C1 C1 sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=2 mult=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+
+* summing mirror on VDDA, 18 uA
+* L of 8 um gives the GP node a few MOhm without a cascode.
+XMPD PD PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=8 m=2 mult=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XMPO GP PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=8 m=2 mult=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+
+* floating class-AB control, split across the stack
+* MAP and MAN set the quiescent current by their translinear loops; MAPC (gate VCL) and
+* MANC (gate VCN) hold the middle nodes NA and NB near 1.2 V, so no device of the pair
+* sees GP - GN, which reaches 2 V at the fast corner.
+XMAP  NA VAP GP GP sky130_fd_pr__pfet_01v8_lvt w=9 l=0.5 as=2.61 ad=2.61 ps=18.58 pd=18.58
+XMAPC GN VCL NA NA sky130_fd_pr__pfet_01v8_lvt w=9 l=0.5 as=2.61 ad=2.61 ps=18.58 pd=18.58
+XMAN  NB VAN GN GN sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 as=1.31 ad=1.31 ps=9.58 pd=9.58
+XMANC GP VCN NB NB sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 as=1.31 ad=1.31 ps=9.58 pd=9.58
+
+* middle-node keepers, about 4 MOhm to VMID
+* NA and NB float while VDD is down and the pair is off; the ramps left NA near 0.5 V with GP at
+* VDDA. 0.15 uA against the pair's 9 uA shifts the quiescent current by under 2%.
+XRKA1 NA  KA1  VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRKA2 KA1 KA2  VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRKA3 KA2 KA3  VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRKA4 KA3 VMID VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRKB1 NB  KB1  VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRKB2 KB1 KB2  VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRKB3 KB2 KB3  VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRKB4 KB3 VMID VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+
+* VDDA reference line from the bias sink
+XMPA IBA IBA VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* VAP: MP1 finger and MAP replicas, 6.25 uA
+* Every VDDA-side sink has a VBNC cascode, so it stops while VDD is down; IREF alone must not
+* pull GP down and turn MP1 on.
+* One MP1 finger (W 8) at 6.25 uA is the 75 uA quiescent density of MP1's 12 fingers.
+XMPQ  VQP VQP VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMAPQ VAP VAP VQP VQP sky130_fd_pr__pfet_01v8_lvt w=6.25 l=0.5 as=1.81 ad=1.81 ps=13.08 pd=13.08
+XMSAC VAP VMID NSA NSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMSAB NSA VBNC NSA2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMSA  NSA2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6.25 l=8 m=4 mult=4 as=1.81 ad=1.81 ps=13.08 pd=13.08
+
+* VAN: MN1 finger and MAN replicas, 6.25 uA
+* MNQ W 3.33 at 6.25 uA is the 75 uA density of MN1 (W 40).
+XMSB  NSB IBA VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.5 l=2 as=0.73 ad=0.73 ps=5.58 pd=5.58
+XMSBC VAN VCP NSB NSB sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMANQ VAN VAN VQN VQN sky130_fd_pr__nfet_01v8 w=3.125 l=0.5 as=0.91 ad=0.91 ps=6.83 pd=6.83
+XMNQ  VQN VQN VSS VSS sky130_fd_pr__nfet_01v8 w=3.333 l=0.5 as=0.97 ad=0.97 ps=7.25 pd=7.25
+
+* GP clamp: MP1 held near 1 mA
+* MPS is MP1 at 1/100 scale against a 10 uA sink, so KP swings hard when MP1 passes 1 mA and MCLP
+* lifts GP only then; a plain diode clamp loaded GP well inside the normal range. The sink's
+* cascode has its gate at VCN to keep KP within 1.8 V of VDDA. With VDD down the sink stops,
+* KP rises whenever MPS conducts, and MCLP holds GP near VDDA - 0.7 V.
+XMPS  KP GP VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.96 l=0.5 as=0.28 ad=0.28 ps=2.5 pd=2.5
+XMSCC KP VCN NSC NSC sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMSCB NSC VBNC NSC2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMSC  NSC2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=8 m=4 mult=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMCLP VDDA KP GP GP sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XCKP  KP VDDA sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* KP floor at VCN - Vth: below the knee the sink wins and would pull KP to VSS, past MPS's rating
+XMKF  VDDA VCN KP KP sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* GN clamp: MN1 held near 1 mA
+* MNS is MN1 at 1/80 scale against 12.5 uA from VDD; KN falls when MN1 passes 1 mA and MCLN
+* pulls GN down. With VDD down KN sits low, so the clamp also holds GN near VSS.
+XMSE  KN VBT VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=4 m=6 mult=6 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMNS  KN GN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.15 ad=0.15 ps=1.58 pd=1.58
+XMCLN VSS KN GN GN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XCKN  KN VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+
+* cascoded Miller capacitor, OUT to the fold node under MC2
+XCC OUT F2 sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* wire load, estimated
+CW1 GP VSS 20f
+CW2 GN VSS 20f
+CW3 F1 VSS 10f
+CW4 F2 VSS 10f
+CW5 PD VSS 10f
+.ends hensta_amp
