@@ -31,8 +31,9 @@ XMC1 C1 VBNC F1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=2 mult=2 as=2.9 ad=2.9 
 XMC2 GN VBNC F2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=2 mult=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * deep n-well cascode up to the VDDA mirror
-* Gate at VMID holds C1 near 1 V, so MC1 stays a 1.8 V device while PD sits near VDDA - 1.2 V.
-XMCH1 PD VMID C1 C1 sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=2 mult=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+* Gate at VCN: with VDD down the mirror carries nothing and PD idles at VDDA, so C1 must idle
+* near VCN - Vth for this device to stay under 1.88 V. In operation MC1 still keeps under 1.7 V.
+XMCH1 PD VCN C1 C1 sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=2 mult=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * summing mirror on VDDA, 18 uA
 * L of 8 um gives the GP node a few MOhm without a cascode.

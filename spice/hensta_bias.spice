@@ -25,9 +25,11 @@ XMB3  NB3 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=8 m=4 mult=4 as=2.9 ad=2.9
 
 * output-stage sink, 5 uA, into a VDDA diode
 * The deep n-well cascode (gate VMID) takes the drop from a pin that sits near VDDA - 1 V.
-* No VBNC cascode here: the output stage's P loop must be biased whenever IREF flows, so that
-* it holds MP2's gate before the amplifier wakes up with VDD and turns MP1 on.
-XMB4H IBP VMID NB4 NB4 sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* Its low-voltage cascode is gated by IREF, like the reference diode's, not by VBNC: the output
+* stage's P loop must be biased whenever IREF flows, so that it holds MP2's gate before the
+* amplifier wakes up with VDD and turns MP1 on.
+XMB4H IBP VMID NB4H NB4H sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMB4C NB4H IREF NB4 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 m=3 mult=3 as=2.9 ad=2.9 ps=20.58 pd=20.58
 XMB4  NB4 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=8 m=4 mult=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
 
 * amplifier VDDA sink, 10 uA

@@ -1,0 +1,35 @@
+# Hensta
+RANGE ?= high
+CORNER ?= tt
+CODE ?=
+STEP ?= $(if $(CODE),,10:255)
+
+VENV := build/venv
+PY := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: sim test setup stimulus layout drc lvs pex model linearity datasheet mc-sweep
+
+sim: $(VENV)/done
+	$(PY) -m hensta.sim --range "$(RANGE)" --code "$(CODE)" --step "$(STEP)" --corner "$(CORNER)"
+
+test: $(VENV)/done
+	$(PY) -m pytest -q tests
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+setup: $(VENV)/done
+
+$(VENV)/done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+# generated bench stimulus; committed
+stimulus: $(VENV)/done
+	$(PY) -m hensta.stimulus
+
+layout drc lvs pex model linearity datasheet mc-sweep:
+	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1

@@ -1,0 +1,39 @@
+# Design failures
+
+Each entry is a failure met while building Hensta, with its cause and the fix.
+
+## Output stage and dynamic bias
+
+- **The kit's deep n-well diode stalls ngspice.** The parasitic p-well to deep n-well diode gave "timestep too small" and failed operating points; a 4 MOhm divider and the diode alone reproduce it, through the model's series resistance. The well junctions are capacitors to VDDA in the schematic, marked as estimates. (sky130_fd_pr__diode_pw2nd_05v5 is the n+ to p-well junction, not the well to deep n-well one.)
+- **Following diodes forward-biased their wells.** With the plan's following diodes (bodies at OUT), XP reached 1.48 V at OUT = 0 at the fast corner, putting 2.12 V on MP1, and XN reached 2.28 V at OUT = 3.6 V. The clamp devices now sit in the cascodes' own wells, and the N side uses an nfet.
+- **An OTA whose side is off drives the cascode gate to its tail.** G2P went more than 1.88 V above OUT at OUT = 0. An lvt limiter with its gate at VMID in each OTA output leg stops the cascode gate near VMID - 0.37 V (P) and VMID + 0.47 V (N).
+- **The N-side pull-up cascode was overstressed.** With its gate at VMID it saw 2.03 V when G2N was low; with its gate at VCP the mirror device saw 2.03 V when unbiased. Two cascodes in series fixed both.
+- **XP drooped with both sides idle.** A G2P keeper to XP dragged XP down (-0.05 V window margin at tt), and keepers to VCP and VCN left MP2 and MN2 at 0.54 V of gate drive when unbiased at the fast corner. The cascode-gate keepers go to VMID, the limiters are wider and MP2 has L = 0.35 um.
+- **A replica ratio of 20 put the replica pole below the loop's crossover at 5 uA.** The replicas are a quarter of the main stack.
+
+## DAC
+
+- **The bias mirror's copy was 3 to 6% short.** The IREF diode's drain sat at 0.65 V while the cascoded sinks' drains sat at 0.12 to 0.2 V, so IDAC was 0.94 to 0.97 of IREF and full scale was 8 to 15 LSB low. An lvt device on top of the diode, gated by IREF, holds the diode's drain near the sinks' drains; IDAC is now within 1.6% of IREF at every corner.
+
+## Logic
+
+- **Synthesis left the flops undriven.** Yosys reported outputs with no driver because the kit cells were unknown to it and their pins had no direction. The generator reads the Liberty file first.
+- **Clock buffers were not inserted.** clkbufmap selects library cells only when they are named with a leading `=`; CLK then saw about 75 fF and RST_N 120 fF, with a 1.19 ns clock rise against the flops' 1.5 ns limit. CLK and RST_N each go through a clkbuf_4.
+- **Trapezoidal ringing made a flop miss its data.** The first code bench had one wrong sample in 6734, from ringing on a flop's internal nodes. The logic bench runs with Gear integration; loosening reltol, trtol or chgtol to save time broke flops again and was dropped.
+- **Inverted drivers crossed late.** A buf/inv pair behind one flop crossed at 0.80 VDD when the true line fell, leaving both pfet switches of a DAC cell off for a moment. Each line and its complement now have their own flop, and the worst crossing is 0.56 VDD.
+
+## Amplifier and bias
+
+- **Trapezoidal ringing in the stress run.** A flop's internal node showed 2.4 V and a cascode node 3.7 V for single time steps at clock edges and ramps. The power-state benches use Gear integration, which removed both.
+- **Sinks pulled GP down with VDD off.** With IREF on and VDD still down, the VAP chain's sink conducted while the summing mirror had no current, so MAP pulled GP down, MP1 turned on and OUT rose to 3.5 V. Every VDDA-side sink in the amplifier now has a VBNC cascode and stops while VDD is down.
+- **The GP clamp's comparator node fell to VSS.** Below the 1 mA knee the sink wins and pulled KP, MPS's drain, to VSS (3.6 V across MPS). An nfet from VDDA with its gate at VCN now floors KP at VCN - Vth.
+- **The summing-mirror cascode saw VDDA - 1.6 V with VDD down.** With no current the mirror diode idles at VDDA, and the deep n-well cascode under it (gate VMID) had its source near 1.3 V: 2.26 V at tt, VDDA 3.6 V, as VDD came up. Its gate moved to VCN.
+- **The output stage's P loop woke up after MP1.** With IBP cascoded from VBNC, the P loop was unbiased until VDD came up, while the amplifier turned MP1 on at the same moment; XP jumped to 3.05 V with OUT at 0 (3.04 V across MP2). IBP's cascode is an lvt device gated by IREF, so the loop is biased whenever IREF flows.
+- **The class-AB middle nodes floated.** With the pair off during the ramps, NA was left near 0.5 V with GP at VDDA (2.4 V across MAP). 4 MOhm keepers tie NA and NB to VMID.
+
+- **Fold nodes never saw the pair.** The first operating point showed both pair sources at VDD. The pair drains had been named apart from the fold nodes, so nothing connected them. Fixed in the netlist.
+- **Well diodes leaked microamps.** The deep n-well junction diodes (parasitic pw2dn model) added with an area in um2 leaked 2.8 uA into the cascode node under the summing mirror at tt, which showed as a 56 mV input error. Under this kit's scale the model reads the area in m2. The diodes came out of the schematics; extraction will add the real junctions.
+- **Diode clamps loaded the class-AB nodes.** GP and GN clamps built as matched diodes with ten-times devices conducted 2 uA at 150 uA of output current, because MP1 runs in moderate inversion where 4 times the current is only 140 mV of gate voltage. That gave 100 mV of input error. The clamps became current comparators (a 1/100 replica against a fixed sink) that turn a single device hard on only past 1 mA.
+- **Input pair in triode at the fast corner.** At code 10 and the fast corner the lvt pair's sources sat 15 mV above the fold nodes, and the transfer was 48 mV low at the output. The pair's wells went from their sources to VDD, so the body effect lifts the sources near 0 V input and has almost vanished near 0.65 V, where the slow corner needs the headroom. The fold sinks also got W/L of 15 so that the fold nodes sit near 0.17 V.
+- **Bias could rest at zero current.** The tail line's sink was cascoded by VBNC, which is made from the tail line. Its sink is now a plain L = 8 um mirror.
+- **Reference diode needed VDD.** A cascoded IREF diode took its cascode gate from VDD, so IREF had no path before VDD came up. The diode is now a plain nfet.
