@@ -26,8 +26,8 @@ XR20 n19  VSS  VSS sky130_fd_pr__res_high_po w=1 l=7
 
 * tap decoupling, about 2 fF/um2
 * VMID takes the charge that OUT couples into the stack, so it gets the most.
-XC1 VMID VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
-XC2 VCN  VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
-XC3 VCP  VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
+XC1 VMID VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4 mult=4
+XC2 VCN  VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2 mult=2
+XC3 VCP  VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2 mult=2
 XC4 VCL  VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=1
 .ends hensta_ladder

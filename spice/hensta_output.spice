@@ -3,26 +3,26 @@
 
 * main stack
 * 80 um: with MP1R, 100 um at L 0.5 gives 1 mS near 75 uA and 600 uA at 1.36 V at slow
-XMP1 XP GP VDDA VDDA sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMP1 XP GP VDDA VDDA sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=16 mult=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
 * W/L 240 holds XP at VMID up to 600 uA with G2P still at 0.2 V at slow. L 0.35 keeps its
 * leakage low enough for the XP keeper when G2P is parked below VMID.
-XMP2 OUT G2P XP XP sky130_fd_pr__pfet_01v8 w=7 l=0.35 m=12 as=2.03 ad=2.03 ps=14.58 pd=14.58
+XMP2 OUT G2P XP XP sky130_fd_pr__pfet_01v8 w=7 l=0.35 m=12 mult=12 as=2.03 ad=2.03 ps=14.58 pd=14.58
 * W/L 160: under 0.14 V in triode at 525 uA
-XMN2 OUT G2N XN XN sky130_fd_pr__nfet_01v8 w=5 l=0.25 m=8 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMN2 OUT G2N XN XN sky130_fd_pr__nfet_01v8 w=5 l=0.25 m=8 mult=8 as=1.45 ad=1.45 ps=10.58 pd=10.58
 * 32 um: with MN1R, 40 um at L 0.5 gives 1.1 mS near 75 uA and 600 uA at 0.9 V at slow
-XMN1 XN GN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMN1 XN GN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=8 mult=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * replica stacks
 * The replicas are a quarter of the main stack, not a twentieth. At 5 uA of output current the
 * replica's own pole at XPR or XNR must stay well above the 16 to 24 MHz loop crossover.
 * one quarter of MP1
-XMP1R XPR GP VDDA VDDA sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMP1R XPR GP VDDA VDDA sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=4 mult=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
 * one quarter of MP2
-XMP2R OUT G2P XPR XPR sky130_fd_pr__pfet_01v8 w=7 l=0.35 m=3 as=2.03 ad=2.03 ps=14.58 pd=14.58
+XMP2R OUT G2P XPR XPR sky130_fd_pr__pfet_01v8 w=7 l=0.35 m=3 mult=3 as=2.03 ad=2.03 ps=14.58 pd=14.58
 * one quarter of MN2
-XMN2R OUT G2N XNR XNR sky130_fd_pr__nfet_01v8 w=5 l=0.25 m=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMN2R OUT G2N XNR XNR sky130_fd_pr__nfet_01v8 w=5 l=0.25 m=2 mult=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
 * one quarter of MN1
-XMN1R XNR GN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMN1R XNR GN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 mult=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * following clamps
 * Each clamp takes the OUT side of its cascode gate once the loop runs out of range. Its body is
@@ -49,7 +49,7 @@ XMPCB pmirror VCP pref pref sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=1 as=0.58 ad
 * G2P limiter, deep n-well. With the P side off the OTA would pull G2P to its tail, more than
 * 1.88 V above an OUT at 0. This follower stops it about 0.37 V below VMID at fast, and W/L 80
 * keeps that gap small so MP2 stays off.
-XMNLIM plimit VMID G2P G2P sky130_fd_pr__nfet_01v8_lvt w=5 l=0.25 m=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMNLIM plimit VMID G2P G2P sky130_fd_pr__nfet_01v8_lvt w=5 l=0.25 m=4 mult=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
 * L 2 for mirror accuracy at 2.5 uA
 XMNM1 pmirror pmirror VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * matches XMNM1
@@ -72,7 +72,7 @@ XMNCA nlimit VCN nout nout sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=1 as=0.58 ad=
 XMNCB nmirror VCN nref nref sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * G2N limiter, the mirror of XMNLIM. W/L 57 at L 0.35 stops G2N at VMID + 0.47 V at slow,
 * where MN2 leaks less than its keeper can hold.
-XMPLIM nlimit VMID G2N G2N sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMPLIM nlimit VMID G2N G2N sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=4 mult=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
 * L 2 for mirror accuracy at 2.5 uA
 XMPM1 nmirror nmirror VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 m=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * matches XMPM1
