@@ -1,0 +1,97 @@
+# Hensta
+
+Hensta is an 8-bit voltage-output DAC for a SKY130 microcontroller. A current-steering DAC on the
+1.8 V supply makes 0 to 0.65 V across a res_high_po load, and a two-stage Miller amplifier drives
+the pin from the 3.3 V analog rail with a gain of 2 (0 to 1.3 V) or 4 (0 to 2.6 V). Only 1.8 V
+devices are used. Every device that touches VDDA sits in a two-high stack whose middle node is held
+near VDDA/2 by dynamic bias, so no device sees more than its 1.98 V rating.
+
+```
+CODE[7:0] RANGE CLK RST_N                           VDDA
+      |                                               |
+ hensta_logic --T1..T7, B0..B4--> hensta_dac     hensta_ladder --VMID, VCP, VCN, VCL
+ (kit gates)      GAIN4             | VDAC 0..0.65 V              |
+      |                             v                              v
+IREF -> hensta_bias ==bias==> hensta_amp --GP, GN--> hensta_output ---> OUT (pin)
+                              (stage 1 on VDD,      (stacked push-pull,    | 10 kOhm
+                               class-AB on VDDA)     replica dynamic bias) | 5..20 pF
+                                        ^                                  |
+                                        +-- FB <-- hensta_divider <--------+
+```
+
+## Getting started
+
+On a machine with the SKY130 kit, ngspice and the sign-off tool (see Tools below):
+
+    make sim      # RANGE=high|low, CODE=N or STEP=A:B, CORNER=tt|slow|fast
+    make test     # pytest, then the sign-off of every configuration in signoff/
+
+Both set up a Python environment in build/venv first (numpy, matplotlib, pytest from PyPI).
+`make sim` defaults to RANGE=high STEP=10:255 CORNER=tt, prints the settling time (or, with CODE,
+the output voltage) and writes a plot under build/.
+
+## Blocks
+
+| Block | File | Supplies | What it holds |
+|---|---|---|---|
+| hensta_logic | spice/hensta_logic.spice (generated from rtl/hensta_logic.sv) | VDD | Register on CLK with asynchronous reset to code 0 and gain 2, 3-to-7 thermometer decoder, one flop per switch line and per complement |
+| hensta_bias | spice/hensta_bias.spice | VDD, VDDA | IREF diode and cascoded sinks for the DAC, the amplifier and the output stage |
+| hensta_dac | spice/hensta_dac.spice | VDD | 255 cascoded pfet_01v8 units of 0.5 uA, pfet_01v8_lvt steering pairs, 5.08 kOhm res_high_po load |
+| hensta_ladder | spice/hensta_ladder.spice | VDDA | res_high_po string with taps at 0.65, 0.5, 0.35 and 0.2 VDDA, MIM decoupling |
+| hensta_amp | spice/hensta_amp.spice | VDD, VDDA | Degenerated pfet_01v8_lvt pair with split tails, folded cascode, class-AB summing branch split across the stack, GP and GN current clamps, cascoded Miller capacitor |
+| hensta_output | spice/hensta_output.spice | VDDA | MP1, MP2, MN2, MN1 stack, replica stacks with local loops setting the cascode gates, following clamps and keepers |
+| hensta_divider | spice/hensta_divider.spice | VDD | Four 10 kOhm res_high_po segments, nfet tap switches, lead capacitor |
+
+spice/hensta.spice is the top level (hensta) and the analog core without the logic (hensta_core).
+
+## Results
+
+Every figure below comes from one `signoff run signoff/hensta.toml` (configuration hensta), on the
+schematic: no block is drawn yet, so nothing here is extracted. The worst corner is named; rows in
+signoff/pending are not met yet.
+
+| Row | Limit | Bench | Result (schematic) | Worst at |
+|---|---|---|---|---|
+| function_typical | 2 LSB | transfer | 0.83 LSB | tt |
+| function_corners | 4 LSB | transfer | 3.47 LSB (1.75 at fast) | slow |
+| settle_high | 1.0 us | settle, gain 4 | 1.20 us at slow, 0.89 us at tt, 0.57 us at fast (open) | slow |
+| settle_low | 0.5 us | settle, gain 2 | 0.44 us (0.36 us at tt) | slow |
+| settle_high_stretch | 0.6 us | settle, gain 4 | 1.20 us (stretch, not met) | slow |
+| phase_margin | 45 deg | stability, 5 and 20 pF | 78.2 deg (crossover 3.2 MHz) | fast, gain 2, 20 pF |
+| stress | 1.98 V | stress | 2.62 V (open) | slow, VDDA 3.6 V |
+| offset | +-25 mV | offset, 30 samples | -25.6 mV, mean -8.0 mV, sigma 5.9 mV (open) | tt |
+| power | 2.5 mW | power | 1.57 mW | tt, code 128, gain 4 |
+| startup | 10 us | startup, either supply first | 2.45 us | slow, VDDA first |
+| line_weights (project) | 0.5 LSB | transfer | 0.39 LSB | slow |
+| vmid_tracking (project) | 50 mV | stress | 51.1 mV (open) | slow, VDDA 3.6 V |
+| replica_phase_margin (project) | 45 deg | output_loops | 54.7 deg | fast |
+| dac_headroom (project) | 50 mV | dac_cell | 145 mV | fast |
+| logic_spice_codes (project) | 0 | logic_codes, 6734 samples | 0 | all corners |
+| logic_spice_reset (project) | 0 | logic_codes | 0 | all corners |
+
+The dnl, model_agreement, logic_bench, logic_reset and flow rows are not built yet, and neither
+are the layout core, the planted faults and the make targets other than sim and test; all are
+listed in signoff/pending.
+
+The whole run took 24 minutes on 8 cores. The heaviest benches are stress (six runs of about
+6 CPU minutes, 194 us of the whole circuit through every power state), logic_codes (about
+9 CPU minutes a corner), transfer (about 4) and the 30 offset samples (about 3 s each).
+
+## Tools
+
+The sign-off command `signoff` is a tool this project needs: CI runs `signoff run` on each
+configuration in signoff/, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is listed in signoff/pending with its reason. The project also
+needs ngspice 45, the sky130A kit under $PDK_ROOT, Python 3 with venv, and make.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| spice/ | one subcircuit a block, and the top level |
+| rtl/, scripts/ | the logic in SystemVerilog and the generator of its kit-cell netlist |
+| benches/ | ngspice decks, one a bench; benches/stim/ is generated by `make stimulus` |
+| hensta/ | Python: stimulus, settling, transfer, stress and `make sim` |
+| tests/ | pytest on known waveforms in tests/cases/ |
+| signoff/ | the configuration, the locked limits and the pending list |
+| doc/ | design review table and failure log |
