@@ -38,8 +38,10 @@ def parse(range_name, code, step, corner):
 def deck(high_range, codes, path):
     schedule = stimulus.Schedule(code=0, high_range=high_range)
     schedule.release_reset(0.2e-6)
+    # a step goes A, B and back to A
+    sequence = codes + codes[:1] if len(codes) > 1 else codes
     time = 0.5e-6
-    for code in codes + codes[:1] if len(codes) > 1 else codes:
+    for code in sequence:
         schedule.load(time, code, high_range)
         time += 4e-6
     stop = time
