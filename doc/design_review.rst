@@ -6,6 +6,11 @@ from the plan and the specification alone. Each row below is a fault that held f
 with the case that shows it, what the design does about it and the bench or recorded run that
 covers it. Figures name their run; all are schematic simulations unless a row says otherwise.
 
+The stress row is not met yet. In the whole sign-off run the worst device reaches 2.62 V at slow
+with VDDA 3.6 V, in the hold with VDD and IREF gone, where nothing yet pulls GP to VDDA. The other
+cases over 1.98 V are listed with it in signoff/pending. The fixes in rows 1 to 5 hold through
+the steps and range changes of that run.
+
 First review
 ------------
 
