@@ -8,8 +8,9 @@ covers it. Figures name their run; all are schematic simulations unless a row sa
 
 The stress row is not met yet. In the whole sign-off run the worst device reaches 2.62 V at slow
 with VDDA 3.6 V, in the hold with VDD and IREF gone, where nothing yet pulls GP to VDDA. The other
-cases over 1.98 V are listed with it in signoff/pending. The fixes in rows 1 to 5 hold through
-the steps and range changes of that run.
+cases over 1.98 V are listed with it in signoff/pending. Through the steps and range changes of
+that run no output-stage device passes 1.98 V; the amplifier's GP clamp sense device does
+(2.12 V at slow with VDDA 3.6 V).
 
 First review
 ------------
