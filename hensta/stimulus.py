@@ -77,6 +77,11 @@ class Schedule:
         self.codeval.set(time, str(code))
         self.gainval.set(time, "4" if high_range else "2")
 
+    def follow_gain(self):
+        """RANGE and the gain bookkeeping from the row's parameter gain (RANGE high for gain 4)."""
+        self.range = Pwl("{vdd*(gain-2)/2}")
+        self.gainval = Pwl("{gain}")
+
     def spice(self):
         lines = ["* digital inputs through kit buffers"]
         pins = [("clk", self.clock), ("rst_n", self.reset), ("range", self.range)]
@@ -90,16 +95,10 @@ class Schedule:
         return "\n".join(lines) + "\n"
 
 
-def supplies(vdd=None, vdda=None, bandgap=None):
-    """Supply and IREF sources; each argument is a Pwl, or None for a DC level."""
-    vdd_source = vdd.spice() if vdd else "{vdd}"
-    vdda_source = vdda.spice() if vdda else "{vdda}"
+def reference(bandgap=None):
+    """IREF source; bandgap is a Pwl, or None for a DC level."""
     bandgap_source = bandgap.spice() if bandgap else "1.2"
     return "\n".join([
-        "* supplies; the input buffers have their own, so that VDD's current is the DUT's alone",
-        f"vvdd vdd 0 {vdd_source}",
-        f"vvddbuf vddbuf 0 {vdd_source}",
-        f"vvdda vdda 0 {vdda_source}",
         "* IREF: the microcontroller's 1.2 V bandgap across 120 kOhm of res_high_po, copied into the pin",
         f"vbandgap bandgap 0 {bandgap_source}",
         "xrref bandgap rref 0 sky130_fd_pr__res_high_po w=1 l=366",
@@ -109,14 +108,26 @@ def supplies(vdd=None, vdda=None, bandgap=None):
     ])
 
 
+def supplies(vdd=None, vdda=None, bandgap=None):
+    """Supply and IREF sources; each argument is a Pwl, or None for a DC level."""
+    vdd_source = vdd.spice() if vdd else "{vdd}"
+    vdda_source = vdda.spice() if vdda else "{vdda}"
+    return "\n".join([
+        "* supplies; the input buffers have their own, so that VDD's current is the DUT's alone",
+        f"vvdd vdd 0 {vdd_source}",
+        f"vvddbuf vddbuf 0 {vdd_source}",
+        f"vvdda vdda 0 {vdda_source}",
+        reference(bandgap),
+    ])
+
+
 def settle():
     """Codes 10, 255, 10 on the range that the row's gain selects."""
     schedule = Schedule(code=10, high_range=True)
     schedule.release_reset(0.2e-6)
     for time, code in ((0.5e-6, 10), (4.5e-6, 255), (8.5e-6, 10)):
         schedule.load(time, code, True)
-    schedule.range = Pwl("{vdd*(gain-2)/2}")
-    schedule.gainval = Pwl("{gain}")
+    schedule.follow_gain()
     return supplies() + schedule.spice(), 12.5e-6
 
 
@@ -139,8 +150,7 @@ def power():
     schedule = Schedule(code=0, high_range=True)
     schedule.release_reset(0.2e-6)
     schedule.load(0.5e-6, 128, True)
-    schedule.range = Pwl("{vdd*(gain-2)/2}")
-    schedule.gainval = Pwl("{gain}")
+    schedule.follow_gain()
     return supplies() + schedule.spice(), 8e-6
 
 
@@ -170,8 +180,7 @@ def startup():
         f"vvdda_late vdda_late 0 {waves['vdda'][1].spice()}",
         "",
     ])
-    reference = supplies().split("* IREF", 1)[1]
-    return text + "* IREF" + reference + schedule.spice(), 40e-6
+    return text + reference() + schedule.spice(), 40e-6
 
 
 STRESS_STEPS = [(10, True), (255, True), (10, True), (255, True), (255, False),
