@@ -89,9 +89,7 @@ def main(argv=None):
     deck(high_range, codes, os.path.join(folder, "sim.sp"))
     config = os.path.join(folder, "sim.toml")
     with open(config, "w") as handle:
-        handle.write('include = "signoff/hensta.limits.toml"\n')
-        handle.write(open("signoff/hensta.toml").read().split("[[bench]]")[0].split("\n", 1)[1])
-        handle.write('[[bench]]\nname = "sim"\ndeck = "build/sim/sim.sp"\n')
+        handle.write('include = "signoff/hensta.toml"\n[[bench]]\nname = "sim"\ndeck = "build/sim/sim.sp"\n')
     run = subprocess.run(["signoff", "sim", config, "sim", "--corner", corner], capture_output=True, text=True)
     data = os.path.join("build", "signoff", "sim.sim.sim", "spec", "sim", corner, "settle.txt")
     if run.returncode != 0 or not os.path.exists(data):
