@@ -8,6 +8,8 @@ import numpy as np
 
 from hensta.waves import WaveError, read_wrdata
 
+TAIL_SPAN = 8  # the tail is timed from 8 bands down to one
+
 
 def rising_edges(time, clock, threshold):
     """Times where clock crosses threshold going up, by linear interpolation."""
@@ -18,6 +20,23 @@ def rising_edges(time, clock, threshold):
         fraction = (threshold - clock[index]) / (clock[index + 1] - clock[index])
         edges.append(time[index] + fraction * (time[index + 1] - time[index]))
     return edges
+
+
+def last_exit(time, out, start, stop, band, final):
+    """Last moment in [start, stop] where out lies outside final +- band; start if it never does."""
+    window = (time >= start) & (time <= stop)
+    t = time[window]
+    error = np.abs(out[window] - final)
+    outside = np.where(error > band)[0]
+    if len(outside) == 0:
+        return float(start)
+    last = outside[-1]
+    if last + 1 >= len(t):
+        return float(t[-1])
+    # interpolate the crossing back into the band
+    e0, e1 = error[last], error[last + 1]
+    fraction = (e0 - band) / (e0 - e1) if e0 != e1 else 0.0
+    return float(t[last] + fraction * (t[last + 1] - t[last]))
 
 
 def settling_time(time, out, start, stop, band, final_window=100e-9):
@@ -35,23 +54,23 @@ def settling_time(time, out, start, stop, band, final_window=100e-9):
     if not np.any(tail):
         raise WaveError(f"no points in the last {final_window} s before {stop}")
     final = float(np.mean(out[tail]))
-    t = time[window]
-    error = np.abs(out[window] - final)
-    outside = np.where(error > band)[0]
-    if len(outside) == 0:
-        return 0.0, final
-    last = outside[-1]
-    if last + 1 >= len(t):
-        return float(t[-1] - start), final
-    # interpolate the crossing back into the band
-    e0, e1 = error[last], error[last + 1]
-    fraction = (e0 - band) / (e0 - e1) if e0 != e1 else 0.0
-    crossing = t[last] + fraction * (t[last + 1] - t[last])
-    return float(crossing - start), final
+    return last_exit(time, out, start, stop, band, final) - start, final
 
 
-def measure(path, band_per_gain=1.25e-3, skip_first=True):
-    """Settling times for every CLK rising edge in a settle bench's wrdata file.
+def tail_constant(time, out, start, stop, band, final, span=TAIL_SPAN):
+    """Time constant of the last part of a step, from its last exits from span * band and band.
+
+    An exponential tail takes tau ln(span) between the two exits.
+    """
+    wide = last_exit(time, out, start, stop, span * band, final)
+    if wide <= start:
+        raise WaveError(f"step at {start} never leaves {span} bands, so it has no tail to time")
+    narrow = last_exit(time, out, start, stop, band, final)
+    return (narrow - wide) / np.log(span)
+
+
+def steps(path, band_per_gain=1.25e-3, skip_first=True):
+    """Waves, gain, band and (edge, settling time, final value) for every CLK rising edge.
 
     The file holds v(out), v(clk), v(gain) and v(vddref). The band is gain * band_per_gain
     (5 mV on gain 4, 2.5 mV on gain 2).
@@ -72,7 +91,23 @@ def measure(path, band_per_gain=1.25e-3, skip_first=True):
         stop = edges[index + 1] if index + 1 < len(edges) else float(time[-1])
         settle, final = settling_time(time, waves["out"], edge, stop, band)
         results.append((edge, settle, final))
+    return time, waves, gain, band, results
+
+
+def measure(path, band_per_gain=1.25e-3, skip_first=True):
+    """Gain, band and (edge, settling time, final value) for every CLK rising edge of a settle run."""
+    _, _, gain, band, results = steps(path, band_per_gain, skip_first)
     return gain, band, results
+
+
+def tails(time, out, results, band):
+    """(rising, tail time constant) for every step of measure's results."""
+    constants = []
+    for index, (edge, _, final) in enumerate(results):
+        stop = results[index + 1][0] if index + 1 < len(results) else float(time[-1])
+        before = out[time <= edge][-1]
+        constants.append((final > before, tail_constant(time, out, edge, stop, band, final)))
+    return constants
 
 
 def supply_up(time, supply, settled=0.99):
@@ -109,14 +144,23 @@ def main(argv=None):
             print(f"supplies up at {start * 1e6:.3f} us, OUT settled to {final:.4f} V")
             print(f"startup_us = {settle * 1e6:.4f}")
             return 0
-        gain, band, results = measure(path)
+        time, waves, gain, band, results = steps(path)
+        constants = tails(time, waves["out"], results, band)
     except WaveError as error:
         print(f"settle: {error}", file=sys.stderr)
         return 1
-    for edge, settle, final in results:
+    for (edge, settle, final), (rising, tau) in zip(results, constants):
         print(f"edge at {edge * 1e6:.3f} us: settled to {final:.4f} V +- {band * 1e3:.2f} mV "
-              f"in {settle * 1e6:.3f} us")
+              f"in {settle * 1e6:.3f} us, {'rising' if rising else 'falling'}, tail {tau * 1e6:.4f} us")
+    rise = [tau for rising, tau in constants if rising]
+    fall = [tau for rising, tau in constants if not rising]
+    if not rise or not fall:
+        print("settle: the run needs a rising and a falling step", file=sys.stderr)
+        return 1
     print(f"settle_us = {max(settle for _, settle, _ in results) * 1e6:.4f}")
+    print(f"rise_tail_us = {max(rise) * 1e6:.4f}")
+    print(f"fall_tail_us = {max(fall) * 1e6:.4f}")
+    print(f"tail_ratio = {max(max(rise), max(fall)) / min(max(rise), max(fall)):.4f}")
     return 0
 
 

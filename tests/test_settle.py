@@ -30,7 +30,7 @@ def test_worst_edge_in_either_order(capsys):
     for name in ("settle_up_fast.txt", "settle_down_fast.txt"):
         assert settle.main([case(name)]) == 0
         printed = capsys.readouterr().out
-        value = float(printed.split("settle_us = ")[1])
+        value = float(printed.split("settle_us = ")[1].split()[0])
         assert value == pytest.approx(0.05 + 0.2 * np.log(480), abs=0.005)
 
 
@@ -71,3 +71,28 @@ def test_unmoving_output_at_window_end_reports_long_settling():
     out = np.where(time > 1e-6, 1.0 + (time - 1e-6) * 1e5, 1.0)  # still ramping at stop
     value, _ = settle.settling_time(time, out, 1e-6, 2e-6, 5e-3)
     assert value > 0.9e-6
+
+
+def printed_figures(capsys, name):
+    assert settle.main([case(name)]) == 0
+    lines = [line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line]
+    return {key: float(value) for key, value in lines}
+
+
+def test_tail_constants_follow_their_edge_in_either_order(capsys):
+    # tau 0.1 us up and 0.2 us down, then the same with the two swapped
+    first = printed_figures(capsys, "settle_up_fast.txt")
+    assert first["rise_tail_us"] == pytest.approx(0.1, abs=0.002)
+    assert first["fall_tail_us"] == pytest.approx(0.2, abs=0.002)
+    second = printed_figures(capsys, "settle_down_fast.txt")
+    assert second["rise_tail_us"] == pytest.approx(0.2, abs=0.002)
+    assert second["fall_tail_us"] == pytest.approx(0.1, abs=0.002)
+    assert first["tail_ratio"] == pytest.approx(2.0, abs=0.01)
+    assert second["tail_ratio"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_step_without_a_tail_fails():
+    time = np.linspace(0, 1e-6, 1001)
+    out = np.where(time > 0.5e-6, 1.01, 1.0)  # 2 bands, never 8
+    with pytest.raises(WaveError):
+        settle.tail_constant(time, out, 0.4e-6, 1e-6, 5e-3, 1.01)
