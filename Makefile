@@ -8,12 +8,15 @@ VENV := build/venv
 PY := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+GDS := build/gds/hensta_output.gds
+
 .PHONY: sim test setup stimulus layout drc lvs pex model linearity datasheet mc-sweep
 
 sim: $(VENV)/done
 	$(PY) -m hensta.sim --range "$(RANGE)" --code "$(CODE)" --step "$(STEP)" --corner "$(CORNER)"
 
-test: $(VENV)/done
+test: $(VENV)/done layout
 	$(PY) -m pytest -q tests
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
@@ -31,5 +34,23 @@ $(VENV)/done: requirements.txt
 stimulus: $(VENV)/done
 	$(PY) -m hensta.stimulus
 
-layout drc lvs pex model linearity datasheet mc-sweep:
+# layout core; a failed script leaves no GDS behind
+layout: $(GDS)
+
+$(GDS): layout/hensta_output.tcl spice/hensta_output.spice
+	@mkdir -p build/gds
+	rm -f $@
+	$(MAGIC) layout/hensta_output.tcl < /dev/null
+	test -f $@
+
+drc: layout
+	signoff run signoff/hensta_output.toml --only drc
+
+lvs: layout
+	signoff run signoff/hensta_output.toml --only lvs
+
+pex: layout
+	signoff extract signoff/hensta_output.toml hensta_output
+
+model linearity datasheet mc-sweep:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
