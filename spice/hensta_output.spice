@@ -25,13 +25,15 @@ XMN2R OUT G2N XNR XNR sky130_fd_pr__nfet_01v8 w=5 l=0.25 m=2 mult=2 as=1.45 ad=1
 XMN1R XNR GN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 mult=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * following clamps
-* Each clamp takes the OUT side of its cascode gate once the loop runs out of range. Its body is
-* the cascode's own well, which sits above (n-well) or below (p-well) both of its terminals, so
-* no junction forward-biases on either side of OUT.
-* W/L 20 on the OTA's 5 uA matches MP2 at 60 uA, so G2P is handed back near its loop value
-XMPF G2P G2P OUT XP sky130_fd_pr__pfet_01v8 w=7 l=0.35 m=1 as=2.03 ad=2.03 ps=14.58 pd=14.58
-* W/L 16 on the OTA's 5 uA matches MN2 at 50 uA
-XMNF G2N G2N OUT XN sky130_fd_pr__nfet_01v8 w=4 l=0.25 m=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* Two devices in series, each with its well on its own source, so the clamp engages near two
+* thresholds from OUT (about 1.4 V at slow, 1.0 V at fast). One device would hold the cascode gate
+* a single threshold from OUT and leave MP2 too little drive at code 255 on VDDA 3.0 V at slow.
+* G2P at least OUT - 1.4 V: deep n-well nfets, W/L 8 for the OTA's 5 uA
+XMPFA XP OUT fp fp sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMPFB fp fp G2P G2P sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* G2N at most OUT + 1.5 V: lvt, since two pfet_01v8 thresholds come to 2 V at slow
+XMNFA XN OUT fn fn sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMNFB fn fn G2N G2N sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * P loop: holds XPR at VMID through G2P
 * W/L 4 at 5 uA: the tail keeps 0.36 V at slow
@@ -120,6 +122,7 @@ CJNTAIL ntail VDDA 10f
 CJNOUT nout VDDA 5f
 CJNREF nref VDDA 5f
 CJG2P G2P VDDA 5f
+CJFP fp VDDA 3f
 CJPSINK psink VDDA 5f
 
 * wire load, estimated
