@@ -60,11 +60,11 @@ tran 1n 6.6u
 set runname = driven
 
 * stress scan lists: device, drain, gate, source, body
-set devs = ( xmp1 xmp2 xmn2 xmn1 xmp1r xmp2r xmn2r xmn1r xmpfa xmpfb xmnfa xmnfb xmpbias xmptail xmpa xmpb xmpca xmpcb xmnlim xmnm1 xmnm2 xmncp xmnbias xmntail xmna xmnb xmnca xmncb xmplim xmpm1 xmpm2 xmpcn xmpcn2 )
-set dnet = ( xdut.xp out out xdut.xn xdut.xpr out out xdut.xnr xdut.xp xdut.fp xdut.xn xdut.fn ibp xdut.ptail xdut.pout xdut.pref xdut.plimit xdut.pmirror xdut.plimit xdut.pmirror xdut.psink xdut.g2p ibn xdut.ntail xdut.nout xdut.nref xdut.nlimit xdut.nmirror xdut.nlimit xdut.nmirror xdut.nsource xdut.nstack xdut.g2n )
-set gnet = ( gp xdut.g2p xdut.g2n gn gp xdut.g2p xdut.g2n gn out xdut.fp out xdut.fn ibp ibp xdut.xpr vmid vcp vcp vmid xdut.pmirror xdut.pmirror vmid ibn ibn xdut.xnr vmid vcn vcn vmid xdut.nmirror xdut.nmirror vmid vcp )
-set snet = ( vdda xdut.xp xdut.xn vss vdda xdut.xpr xdut.xnr vss xdut.fp xdut.g2p xdut.fn xdut.g2n vdda vdda xdut.ptail xdut.ptail xdut.pout xdut.pref xdut.g2p vss vss xdut.psink vss vss xdut.ntail xdut.ntail xdut.nout xdut.nref xdut.g2n vdda vdda xdut.nsource xdut.nstack )
-set bnet = ( vdda xdut.xp xdut.xn vss vdda xdut.xpr xdut.xnr vss xdut.fp xdut.g2p xdut.fn xdut.g2n vdda vdda xdut.ptail xdut.ptail xdut.pout xdut.pref xdut.g2p vss vss xdut.psink vss vss xdut.ntail xdut.ntail xdut.nout xdut.nref xdut.g2n vdda vdda xdut.nsource xdut.nstack )
+set devs = ( xmp1 xmp2 xmn2 xmn1 xmp1r xmp2r xmn2r xmn1r xmpfa xmpfb xmnfa xmnfb xmpbias xmptail xmpa xmpb xmpca xmpcb xmnlim xmnm1 xmnm2 xmncp xmnbias xmntail xmna xmnb xmnca xmncb xmplim xmpm1 xmpm2 xmpcn xmpcn2 xmksn xmksp xmkrp xmkrn xmkxp xmkxpr xmkxprs xmkxn xmkxnr xmkxnrs )
+set dnet = ( xdut.xp out out xdut.xn xdut.xpr out out xdut.xnr xdut.xp xdut.fp xdut.xn xdut.fn ibp xdut.ptail xdut.pout xdut.pref xdut.plimit xdut.pmirror xdut.plimit xdut.pmirror xdut.psink xdut.g2p ibn xdut.ntail xdut.nout xdut.nref xdut.nlimit xdut.nmirror xdut.nlimit xdut.nmirror xdut.nsource xdut.nstack xdut.g2n xdut.ks xdut.ks xdut.kr xdut.kr xdut.xpr xdut.kxpr vmid xdut.xnr xdut.kxnr vmid )
+set gnet = ( gp xdut.g2p xdut.g2n gn gp xdut.g2p xdut.g2n gn out xdut.fp out xdut.fn ibp ibp xdut.xpr vmid vcp vcp vmid xdut.pmirror xdut.pmirror vmid ibn ibn xdut.xnr vmid vcn vcn vmid xdut.nmirror xdut.nmirror vmid vcp ibn ibn xdut.ks xdut.ks out out xdut.kr out out xdut.kr )
+set snet = ( vdda xdut.xp xdut.xn vss vdda xdut.xpr xdut.xnr vss xdut.fp xdut.g2p xdut.fn xdut.g2n vdda vdda xdut.ptail xdut.ptail xdut.pout xdut.pref xdut.g2p vss vss xdut.psink vss vss xdut.ntail xdut.ntail xdut.nout xdut.nref xdut.g2n vdda vdda xdut.nsource xdut.nstack vss vcp vmid vss xdut.xp xdut.xpr xdut.kxpr xdut.xn xdut.xnr xdut.kxnr )
+set bnet = ( vdda xdut.xp xdut.xn vss vdda xdut.xpr xdut.xnr vss xdut.fp xdut.g2p xdut.fn xdut.g2n vdda vdda xdut.ptail xdut.ptail xdut.pout xdut.pref xdut.g2p vss vss xdut.psink vss vss xdut.ntail xdut.ntail xdut.nout xdut.nref xdut.g2n vdda vdda xdut.nsource xdut.nstack vss vcp vmid vss xdut.xp xdut.xpr xdut.kxpr xdut.xn xdut.xnr xdut.kxnr )
 
 set worst = 0
 set worstdev = none

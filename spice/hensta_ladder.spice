@@ -25,9 +25,15 @@ XR19 n18  n19  VSS sky130_fd_pr__res_high_po w=1 l=7
 XR20 n19  VSS  VSS sky130_fd_pr__res_high_po w=1 l=7
 
 * tap decoupling, about 2 fF/um2
-* VMID takes the charge that OUT couples into the stack, so it gets the most.
-XC1 VMID VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4 mult=4
-XC2 VCN  VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2 mult=2
-XC3 VCP  VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2 mult=2
-XC4 VCL  VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=1
+* VMID takes the charge that OUT couples into the stack, so it gets the most. Each tap's capacitance
+* is split between VDDA and VSS in the ratio of the string (VDDA side : VSS side = k : 1 - k for a
+* tap at k VDDA), so the taps follow a VDDA ramp without the lag of the string's RC.
+XC1 VMID VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2 mult=2
+XC2 VDDA VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2 mult=2
+XC3 VCN  VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=21 m=1
+XC4 VDDA VCN sky130_fd_pr__cap_mim_m3_1 w=30 l=39 m=1
+XC5 VCP  VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=39 m=1
+XC6 VDDA VCP sky130_fd_pr__cap_mim_m3_1 w=30 l=21 m=1
+XC7 VCL  VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=24 m=1
+XC8 VDDA VCL sky130_fd_pr__cap_mim_m3_1 w=30 l=6 m=1
 .ends hensta_ladder

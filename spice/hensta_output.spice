@@ -91,27 +91,45 @@ XCGP G2P VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1
 XCGN G2N VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1
 
 * keepers
-* They hold the stack when IBP and IBN are off. 4 MOhm loads VMID by at most 0.45 uA a keeper.
-* The cascode gates go to VMID so MP2 and MN2 turn fully off. The replica keepers go to XP and
-* XN, so they carry almost nothing and load no tap.
-XRKXP1 XP kxp1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRKXP2 kxp1 kxp2 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRKXP3 kxp2 kxp3 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRKXP4 kxp3 VMID VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRKXN1 XN kxn1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRKXN2 kxn1 kxn2 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRKXN3 kxn2 kxn3 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRKXN4 kxn3 VMID VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRKGP1 G2P kgp1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRKGP2 kgp1 kgp2 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRKGP3 kgp2 kgp3 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRKGP4 kgp3 VMID VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRKGN1 G2N kgn1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRKGN2 kgn1 kgn2 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRKGN3 kgn2 kgn3 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRKGN4 kgn3 VMID VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRKXPR1 XPR XP VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRKXNR1 XNR XN VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+* XPR and XNR go to VMID through two devices in series: one gated by OUT, which passes only while
+* OUT is on the far side of the node, and one gated by KR, which passes only while IBN is absent.
+* In operation the KR-gated device is off, so no keeper loads VMID. Without it, MP1 drove XP to
+* VDDA at power-up with VDD first and the OUT-gated device carried that current into VMID.
+* XP and XN follow their replicas through one OUT-gated device each.
+
+* bias sense, two inverters: IBN into KS (VCP to VSS), KS into KR (VMID to VSS)
+* IBN copy of 1.25 uA against the pfet, which is nearly off with IBN present
+XMKSN ks IBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMKSP ks IBN VCP VCP sky130_fd_pr__pfet_01v8 w=0.42 l=4 m=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* L 2 on the pfet, which sees VMID - VCP when off
+XMKRP kr ks VMID VMID sky130_fd_pr__pfet_01v8 w=0.42 l=2 m=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMKRN kr ks VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* XP to XPR and XPR to VMID
+* XP's link to XPR holds it at leakage level, where the replica ratio no longer does. L 4 keeps
+* the current between the two small while they part during steps. The KR-gated device's well
+* holds the middle node no lower than VMID - 0.5 V.
+XMKXP XPR OUT XP XP sky130_fd_pr__pfet_01v8 w=0.42 l=4 m=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMKXPR kxpr OUT XPR XPR sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMKXPRS VMID kr kxpr kxpr sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* XN to XNR and XNR to VMID, deep n-well for the OUT-gated devices
+* With OUT low the middle node floats near VMID while XNR sits near VSS, so the KR-gated device
+* is short and the node carries 30 fF. Without them the charge that device releases as it turns
+* off lifted the node 0.55 V, and the OUT-gated device saw 2.38 V.
+XMKXN XNR OUT XN XN sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMKXNR kxnr OUT XNR XNR sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMKXNRS VMID kr kxnr kxnr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XCKXNR kxnr VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
+
+* cascode gates to VMID
+* Plain poly, 1.9 MOhm (1.6 MOhm at res low). The cascode gates swing to both sides of VMID in
+* operation, so no device in one well can switch them. At 600 uA the P loop sinks 5 uA from G2P
+* with G2P 1.3 V below VMID, and this keeper takes 0.7 uA of it.
+XRKGP1 G2P kgp VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRKGP2 kgp VMID VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRKGN1 G2N kgn VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRKGN2 kgn VMID VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 
 * p-well to deep n-well junctions, estimated
 * Capacitors stand in for the kit's pw2dn diode. Its series resistance stalls ngspice's operating
