@@ -49,9 +49,10 @@ XMPCA plimit VCP pout pout sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=1 as=0.58 ad=
 * matches XMPCA
 XMPCB pmirror VCP pref pref sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * G2P limiter, deep n-well. With the P side off the OTA would pull G2P to its tail, more than
-* 1.88 V above an OUT at 0. This follower stops it about 0.37 V below VMID at fast, and W/L 80
-* keeps that gap small so MP2 stays off.
-XMNLIM plimit VMID G2P G2P sky130_fd_pr__nfet_01v8_lvt w=5 l=0.25 m=4 mult=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
+* 1.88 V above an OUT at 0. This follower stops it about 0.2 V above VMID at fast. Its gate is on
+* VCN because with the bias on and MP1 off at 85 C, a limit 0.37 V below VMID (gate on VMID) left
+* MP2R leaking more than MP1R, so the loop lost XPR and XP fell 0.15 V below its window.
+XMNLIM plimit VCN G2P G2P sky130_fd_pr__nfet_01v8_lvt w=5 l=0.25 m=4 mult=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
 * L 2 for mirror accuracy at 2.5 uA
 XMNM1 pmirror pmirror VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * matches XMNM1
