@@ -25,13 +25,15 @@ XMN2R OUT G2N XNR XNR sky130_fd_pr__nfet_01v8 w=5 l=0.25 m=2 mult=2 as=1.45 ad=1
 XMN1R XNR GN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 mult=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * following clamps
-* Each clamp takes the OUT side of its cascode gate once the loop runs out of range. Its body is
-* the cascode's own well, which sits above (n-well) or below (p-well) both of its terminals, so
-* no junction forward-biases on either side of OUT.
-* W/L 20 on the OTA's 5 uA matches MP2 at 60 uA, so G2P is handed back near its loop value
-XMPF G2P G2P OUT XP sky130_fd_pr__pfet_01v8 w=7 l=0.35 m=1 as=2.03 ad=2.03 ps=14.58 pd=14.58
-* W/L 16 on the OTA's 5 uA matches MN2 at 50 uA
-XMNF G2N G2N OUT XN sky130_fd_pr__nfet_01v8 w=4 l=0.25 m=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* Two devices in series, each with its well on its own source, so the clamp engages near two
+* thresholds from OUT (about 1.4 V at slow, 1.0 V at fast). One device would hold the cascode gate
+* a single threshold from OUT and leave MP2 too little drive at code 255 on VDDA 3.0 V at slow.
+* G2P at least OUT - 1.4 V: deep n-well nfets, W/L 8 for the OTA's 5 uA
+XMPFA XP OUT fp fp sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMPFB fp fp G2P G2P sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* G2N at most OUT + 1.5 V: lvt, since two pfet_01v8 thresholds come to 2 V at slow
+XMNFA XN OUT fn fn sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMNFB fn fn G2N G2N sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * P loop: holds XPR at VMID through G2P
 * W/L 4 at 5 uA: the tail keeps 0.36 V at slow
@@ -47,9 +49,10 @@ XMPCA plimit VCP pout pout sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=1 as=0.58 ad=
 * matches XMPCA
 XMPCB pmirror VCP pref pref sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * G2P limiter, deep n-well. With the P side off the OTA would pull G2P to its tail, more than
-* 1.88 V above an OUT at 0. This follower stops it about 0.37 V below VMID at fast, and W/L 80
-* keeps that gap small so MP2 stays off.
-XMNLIM plimit VMID G2P G2P sky130_fd_pr__nfet_01v8_lvt w=5 l=0.25 m=4 mult=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
+* 1.88 V above an OUT at 0. This follower stops it about 0.2 V above VMID at fast. Its gate is on
+* VCN because with the bias on and MP1 off at 85 C, a limit 0.37 V below VMID (gate on VMID) left
+* MP2R leaking more than MP1R, so the loop lost XPR and XP fell 0.15 V below its window.
+XMNLIM plimit VCN G2P G2P sky130_fd_pr__nfet_01v8_lvt w=5 l=0.25 m=4 mult=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
 * L 2 for mirror accuracy at 2.5 uA
 XMNM1 pmirror pmirror VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * matches XMNM1
@@ -89,27 +92,45 @@ XCGP G2P VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1
 XCGN G2N VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1
 
 * keepers
-* They hold the stack when IBP and IBN are off. 4 MOhm loads VMID by at most 0.45 uA a keeper.
-* The cascode gates go to VMID so MP2 and MN2 turn fully off. The replica keepers go to XP and
-* XN, so they carry almost nothing and load no tap.
-XRKXP1 XP kxp1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRKXP2 kxp1 kxp2 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRKXP3 kxp2 kxp3 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRKXP4 kxp3 VMID VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRKXN1 XN kxn1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRKXN2 kxn1 kxn2 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRKXN3 kxn2 kxn3 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRKXN4 kxn3 VMID VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRKGP1 G2P kgp1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRKGP2 kgp1 kgp2 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRKGP3 kgp2 kgp3 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRKGP4 kgp3 VMID VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRKGN1 G2N kgn1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRKGN2 kgn1 kgn2 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRKGN3 kgn2 kgn3 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRKGN4 kgn3 VMID VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRKXPR1 XPR XP VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRKXNR1 XNR XN VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+* XPR and XNR go to VMID through two devices in series: one gated by OUT, which passes only while
+* OUT is on the far side of the node, and one gated by KR, which passes only while IBN is absent.
+* In operation the KR-gated device is off, so no keeper loads VMID. Without it, MP1 drove XP to
+* VDDA at power-up with VDD first and the OUT-gated device carried that current into VMID.
+* XP and XN follow their replicas through one OUT-gated device each.
+
+* bias sense, two inverters: IBN into KS (VCP to VSS), KS into KR (VMID to VSS)
+* IBN copy of 1.25 uA against the pfet, which is nearly off with IBN present
+XMKSN ks IBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMKSP ks IBN VCP VCP sky130_fd_pr__pfet_01v8 w=0.42 l=4 m=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* L 2 on the pfet, which sees VMID - VCP when off
+XMKRP kr ks VMID VMID sky130_fd_pr__pfet_01v8 w=0.42 l=2 m=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMKRN kr ks VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* XP to XPR and XPR to VMID
+* XP's link to XPR holds it at leakage level, where the replica ratio no longer does. L 4 keeps
+* the current between the two small while they part during steps. The KR-gated device's well
+* holds the middle node no lower than VMID - 0.5 V.
+XMKXP XPR OUT XP XP sky130_fd_pr__pfet_01v8 w=0.42 l=4 m=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMKXPR kxpr OUT XPR XPR sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMKXPRS VMID kr kxpr kxpr sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* XN to XNR and XNR to VMID, deep n-well for the OUT-gated devices
+* With OUT low the middle node floats near VMID while XNR sits near VSS, so the KR-gated device
+* is short and the node carries 30 fF. Without them the charge that device releases as it turns
+* off lifted the node 0.55 V, and the OUT-gated device saw 2.38 V.
+XMKXN XNR OUT XN XN sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMKXNR kxnr OUT XNR XNR sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMKXNRS VMID kr kxnr kxnr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XCKXNR kxnr VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
+
+* cascode gates to VMID
+* Plain poly, 1.9 MOhm (1.6 MOhm at res low). The cascode gates swing to both sides of VMID in
+* operation, so no device in one well can switch them. At 600 uA the P loop sinks 5 uA from G2P
+* with G2P 1.3 V below VMID, and this keeper takes 0.7 uA of it.
+XRKGP1 G2P kgp VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRKGP2 kgp VMID VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRKGN1 G2N kgn VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRKGN2 kgn VMID VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 
 * p-well to deep n-well junctions, estimated
 * Capacitors stand in for the kit's pw2dn diode. Its series resistance stalls ngspice's operating
@@ -120,6 +141,7 @@ CJNTAIL ntail VDDA 10f
 CJNOUT nout VDDA 5f
 CJNREF nref VDDA 5f
 CJG2P G2P VDDA 5f
+CJFP fp VDDA 3f
 CJPSINK psink VDDA 5f
 
 * wire load, estimated
