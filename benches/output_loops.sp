@@ -1,5 +1,7 @@
 Hensta output stage: replica loop gain from 5 uA to 600 uA
 
+.include spice/hensta_ladder.spice
+
 vvss vss 0 0
 vvdda vdda vss {vdda}
 vvdd vdd vss {vdd}
@@ -47,7 +49,7 @@ let out = 0.25*$vd
 alter vforce dc = $&out
 alter vgn dc = 0
 let stop = $vd - 1.6
-dc vgp $vd $&stop -0.005
+dc vgp $vd $&stop -0.02
 let side = i(vsupply) - i(vsupply)[0]
 meas dc gp5 find v(gp) when side=5u
 meas dc gp20 find v(gp) when side=20u
@@ -59,7 +61,7 @@ set gplist = ( "$&gp5" "$&gp20" "$&gp75" "$&gp200" "$&gp600" )
 let out = 0.75*$vd
 alter vforce dc = $&out
 alter vgp dc = $vd
-dc vgn 0 1.6 0.005
+dc vgn 0 1.6 0.02
 let side = i(vreturn) - i(vreturn)[0]
 meas dc gn5 find v(gn) when side=5u
 meas dc gn20 find v(gn) when side=20u

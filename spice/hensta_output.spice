@@ -132,24 +132,4 @@ XRKGP2 kgp VMID VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 XRKGN1 G2N kgn VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 XRKGN2 kgn VMID VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 
-* p-well to deep n-well junctions, estimated
-* Capacitors stand in for the kit's pw2dn diode. Its series resistance stalls ngspice's operating
-* point and transient on nodes of this impedance.
-CJXN XN VDDA 40f
-CJXNR XNR VDDA 12f
-CJNTAIL ntail VDDA 10f
-CJNOUT nout VDDA 5f
-CJNREF nref VDDA 5f
-CJG2P G2P VDDA 5f
-CJFP fp VDDA 3f
-CJPSINK psink VDDA 5f
-
-* wire load, estimated
-CWXP XP VSS 40f
-CWXN XN VSS 40f
-CWXPR XPR VSS 15f
-CWXNR XNR VSS 15f
-CWGP G2P VSS 20f
-CWGN G2N VSS 20f
-CWOUT OUT VSS 50f
 .ends hensta_output
