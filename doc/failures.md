@@ -11,6 +11,13 @@ Each entry is a failure met while building Hensta, with its cause and the fix.
 - **XP drooped with both sides idle.** A G2P keeper to XP dragged XP down (-0.05 V window margin at tt), and keepers to VCP and VCN left MP2 and MN2 at 0.54 V of gate drive when unbiased at the fast corner. The cascode-gate keepers go to VMID, the limiters are wider and MP2 has L = 0.35 um.
 - **A replica ratio of 20 put the replica pole below the loop's crossover at 5 uA.** The replicas are a quarter of the main stack.
 
+- **A single OUT-gated keeper from XP to VMID pumped MP1's current into VMID.** At power-up with VDD first, VMID went 1.19 V off VDDA/2 and MP2 reached 3.59 V (stress bench, slow, VDDA 3.6 V). A series device switched by the IBN sense fixed it; that window now shows 11 mV.
+- **The first bias sense never flipped at slow.** It was a weak pull-up from VCP against IBN, which stayed below its threshold during the VDDA ramp, so the keepers stayed off, XP lagged and MP1 reached 2.3 V at 9.4 us. The sense is now an inverter driven by IBN.
+- **A switched G2P keeper fought the running P loop** while IREF was on with VDD down: IBN was absent but IBP was present, and VMID sat 34 mV low. G2P and G2N keep plain 1.9 MOhm poly keepers (a pair of 0.35 x 1000 um segments each), which put that window at 10 to 12 mV.
+- **The switch on the XNR keeper lifted its floating middle node 0.55 V as the bias came on**, so the OUT-gated nfet saw 2.38 V. A short switch and a 30 fF MIM on that node removed it.
+- **VMID lagged the VDDA ramp by 44.8 mV** because every tap capacitor went to VSS. The ladder's tap capacitors are split between VDDA and VSS in the string's ratio, which gives 7.9 mV.
+- **XP fell 0.15 V below its window in the idle case at fast** once the always-on XP keeper was gone: the G2P limiter held G2P at VMID - 0.37 V, where MP2R out-leaked MP1R. With the limiter's gate on VCN, XP holds 1.79 V instead of 1.58 V (scratch DC run).
+
 ## DAC
 
 - **The bias mirror's copy was 3 to 6% short.** The IREF diode's drain sat at 0.65 V while the cascoded sinks' drains sat at 0.12 to 0.2 V, so IDAC was 0.94 to 0.97 of IREF and full scale was 8 to 15 LSB low. An lvt device on top of the diode, gated by IREF, holds the diode's drain near the sinks' drains; IDAC is now within 1.6% of IREF at every corner.
@@ -39,3 +46,9 @@ Each entry is a failure met while building Hensta, with its cause and the fix.
 - **Input pair in triode at the fast corner.** At code 10 and the fast corner the lvt pair's sources sat 15 mV above the fold nodes, and the transfer was 48 mV low at the output. The pair's wells went from their sources to VDD, so the body effect lifts the sources near 0 V input and has almost vanished near 0.65 V, where the slow corner needs the headroom. The fold sinks also got W/L of 15 so that the fold nodes sit near 0.17 V.
 - **Bias could rest at zero current.** The tail line's sink was cascoded by VBNC, which is made from the tail line. Its sink is now a plain L = 8 um mirror.
 - **Reference diode needed VDD.** A cascoded IREF diode took its cascode gate from VDD, so IREF had no path before VDD came up. The diode is now a plain nfet.
+
+## Layout core
+
+- **The poly keepers extracted as generic poly resistors.** The GDS was written after Magic's DRC run, which leaves Magic in its DRC output style, and that style writes no RPM implant. Without RPM the extraction of the read-back GDS saw sky130_fd_pr__res_generic_po, and LVS failed. The script writes the GDS before it runs DRC.
+- **Bent resistors came out 4 % long.** Each bend of a folded res_high_po adds about one pitch of length in the extraction (1041.8 um for 1000 um drawn in 50 legs), beyond LVS's allowance. The legs are shortened by one pitch per bend.
+- **Risers from the two rows clashed in the channel.** With one track a net, a riser going up from the lower row and one coming down from the upper row met on metal3 wherever the lower one's track lay above the upper one's; no shift of the upper row cleared all of them. The channel now has a lower band for the lower row and an upper band for the upper row, with a jumper for each net that has pins in both.
