@@ -14,8 +14,8 @@ XMT1 S1 VBT VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 m=6 mult=6 as=5.8 ad=5.8 ps
 XMT2 S2 VBT VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 m=6 mult=6 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
 * source degeneration, about 16 kOhm
-* Cuts the pair's weak-inversion gm to about 90 uS, so the 24 uA tail slews 2 pF at 12 V/us
-* while the loop crosses over near 7 MHz at unity feedback.
+* Cuts the pair's weak-inversion gm to about 90 uS, so the 24 uA tail still slews the Miller
+* capacitor at 16 V/us at slow with a gain-bandwidth of 11 MHz.
 XRD1 S1 SM VSS sky130_fd_pr__res_high_po w=1 l=24
 XRD2 SM S2 VSS sky130_fd_pr__res_high_po w=1 l=24
 
@@ -104,7 +104,9 @@ XMCLN VSS KN GN GN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58
 XCKN  KN VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * cascoded Miller capacitor, OUT to the fold node under MC2
-XCC OUT F2 sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* 0.8 pF puts the gain-4 crossover near 2.9 MHz at slow and leaves 60 degrees on gain 2 with
+* 20 pF at fast, the worst case.
+XCC OUT F2 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * wire load, estimated
 CW1 GP VSS 20f
