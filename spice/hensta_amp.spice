@@ -49,17 +49,21 @@ XMAPC GN VCL NA NA sky130_fd_pr__pfet_01v8_lvt w=9 l=0.5 as=2.61 ad=2.61 ps=18.5
 XMAN  NB VAN GN GN sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 as=1.31 ad=1.31 ps=9.58 pd=9.58
 XMANC GP VCN NB NB sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 as=1.31 ad=1.31 ps=9.58 pd=9.58
 
-* middle-node keepers, about 4 MOhm to VMID
+* middle-node keepers, about 4 MOhm to VMID, only while VDD is down
 * NA and NB float while VDD is down and the pair is off; the ramps left NA near 0.5 V with GP at
-* VDDA. 0.15 uA against the pair's 9 uA shifts the quiescent current by under 2%.
+* VDDA. A plain resistor to VMID put 0.19 uA into GN's side in operation, -8.7 mV at OUT, so each
+* string ends in a pfet gated by VDD. With VDD up its source-gate voltage is VMID - VDD, at most
+* 0.1 V, and it is off.
 XRKA1 NA  KA1  VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 XRKA2 KA1 KA2  VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 XRKA3 KA2 KA3  VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRKA4 KA3 VMID VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRKA4 KA3 KA4  VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XMKA  KA4 VDD VMID VMID sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XRKB1 NB  KB1  VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 XRKB2 KB1 KB2  VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 XRKB3 KB2 KB3  VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRKB4 KB3 VMID VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRKB4 KB3 KB4  VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XMKB  KB4 VDD VMID VMID sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * VDDA reference line from the bias sink
 XMPA IBA IBA VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
