@@ -49,27 +49,44 @@ XMAPC GN VCL NA NA sky130_fd_pr__pfet_01v8_lvt w=9 l=0.5 as=2.61 ad=2.61 ps=18.5
 XMAN  NB VAN GN GN sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 as=1.31 ad=1.31 ps=9.58 pd=9.58
 XMANC GP VCN NB NB sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 as=1.31 ad=1.31 ps=9.58 pd=9.58
 
-* middle-node keepers, about 4 MOhm to VMID, only while VDD is down
+* middle-node keepers, about 2 MOhm to VMID, only while VDD is down
 * NA and NB float while VDD is down and the pair is off; the ramps left NA near 0.5 V with GP at
 * VDDA. A plain resistor to VMID put 0.19 uA into GN's side in operation, -8.7 mV at OUT, so each
-* string ends in a pfet gated by VDD. With VDD up its source-gate voltage is VMID - VDD, at most
-* 0.1 V, and it is off.
+* string ends in an lvt pfet gated by VDD. With VDD up its source-gate voltage is VMID - VDD, at
+* most 0.1 V, and it is off. It must still conduct with VDD held at 1.0 V, because MAPC then
+* pulls NA down to VCL + Vth and only the keeper's current holds NA high enough for MAP.
 XRKA1 NA  KA1  VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 XRKA2 KA1 KA2  VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRKA3 KA2 KA3  VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRKA4 KA3 KA4  VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XMKA  KA4 VDD VMID VMID sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMKA  KA2 VDD VMID VMID sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XRKB1 NB  KB1  VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 XRKB2 KB1 KB2  VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRKB3 KB2 KB3  VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRKB4 KB3 KB4  VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XMKB  KB4 VDD VMID VMID sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMKB  KB2 VDD VMID VMID sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * VDDA reference line from the bias sink
 XMPA IBA IBA VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
+* GP pull-up while IREF is off
+* The enable has its own 2 uA sink gated by the IREF line alone, so the pull-up stays off while
+* IREF flows and VDD is still low. Off a VBNC-cascoded sink it pulled GP to VDDA in that state,
+* with NA near 1.1 V, and MAP reached 2.5 V. MPUS holds GPU at VDDA in operation, so MPU is
+* off. Once IREF is gone the resistor takes GPU to VMID and MPU lifts GP to one nfet threshold
+* below VDDA. That leaves MP1 only leakage in the hold, and keeps MAP within 1.88 V, because MAPC
+* holds NA near VCL + Vth while the bias is off. Pulled to VDDA itself, GP put MAP at 2.4 V.
+XMPUN  NPU2 VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=8 m=2 mult=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* deep n-well cascode from VMID. The second diode keeps it within 1.8 V while the sink is off,
+* when the diodes carry nothing and NPU2 rests near VMID - Vth.
+XMPUH  NPU1 VMID NPU2 NPU2 sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMPUE  NPU1 NPU1 NPU  NPU  sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMPUD  NPU  NPU  VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMPUS  GPU  NPU  VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XRPU1 GPU  RPU1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRPU2 RPU1 VMID VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XMPU  GPD GPU VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* deep n-well diode, p-well on GP
+XMPUV GPD GPD GP GP sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
 * VAP: MP1 finger and MAP replicas, 6.25 uA
-* Every VDDA-side sink has a VBNC cascode, so it stops while VDD is down; IREF alone must not
+* The replica sinks have VBNC cascodes, so they stop while VDD is down; IREF alone must not
 * pull GP down and turn MP1 on.
 * One MP1 finger (W 8) at 6.25 uA is the 75 uA quiescent density of MP1's 12 fingers.
 XMPQ  VQP VQP VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
@@ -81,7 +98,9 @@ XMSA  NSA2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6.25 l=8 m=4 mult=4 as=1.81 ad=
 * VAN: MN1 finger and MAN replicas, 6.25 uA
 * MNQ W 3.33 at 6.25 uA is the 75 uA density of MN1 (W 40).
 XMSB  NSB IBA VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.5 l=2 as=0.73 ad=0.73 ps=5.58 pd=5.58
-XMSBC VAN VCP NSB NSB sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* lvt cascode from VMID: with IBA off its source still sits above VMID, so MSB keeps under
+* 1.8 V while VAN is low. From VCP it let NSB fall to 1.4 V and MSB reached 2.2 V.
+XMSBC VAN VMID NSB NSB sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMANQ VAN VAN VQN VQN sky130_fd_pr__nfet_01v8 w=3.125 l=0.5 as=0.91 ad=0.91 ps=6.83 pd=6.83
 XMNQ  VQN VQN VSS VSS sky130_fd_pr__nfet_01v8 w=3.333 l=0.5 as=0.97 ad=0.97 ps=7.25 pd=7.25
 
@@ -96,8 +115,10 @@ XMSCB NSC VBNC NSC2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.5
 XMSC  NSC2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=8 m=4 mult=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
 XMCLP VDDA KP GP GP sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XCKP  KP VDDA sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-* KP floor at VCN - Vth: below the knee the sink wins and would pull KP to VSS, past MPS's rating
-XMKF  VDDA VCN KP KP sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* KP floor one pfet diode below VDDA
+* Below the knee the sink wins and would pull KP to VSS, past MPS's rating. A follower from VCN
+* left KP at VCN - Vth, 2.1 V under VDDA at slow on 3.6 V; the diode holds it near 1.4 V under.
+XMKF  KP KP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * GN clamp: MN1 held near 1 mA
 * MNS is MN1 at 1/80 scale against 12.5 uA from VDD; KN falls when MN1 passes 1 mA and MCLN
