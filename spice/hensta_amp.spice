@@ -72,13 +72,16 @@ XMPA IBA IBA VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 p
 * off. Once IREF is gone the resistor takes GPU to VMID and MPU lifts GP to one nfet threshold
 * below VDDA. That leaves MP1 only leakage in the hold, and keeps MAP within 1.88 V, because MAPC
 * holds NA near VCL + Vth while the bias is off. Pulled to VDDA itself, GP put MAP at 2.4 V.
-XMPUN  NPU2 VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=8 m=2 mult=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMPUN  NPU3 VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=8 m=2 mult=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMPUC  NPU2 VBN  NPU3 VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * deep n-well cascode from VMID. The second diode keeps it within 1.8 V while the sink is off,
-* when the diodes carry nothing and NPU2 rests near VMID - Vth.
+* when the diodes carry nothing and NPU2 rests near VMID - Vth. The diodes and MPUS are small so
+* that NPU1 follows NPU2 down as IREF comes up; with W 2 L 2 diodes it lagged and put the
+* cascode at 2.1 V.
 XMPUH  NPU1 VMID NPU2 NPU2 sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMPUE  NPU1 NPU1 NPU  NPU  sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMPUD  NPU  NPU  VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMPUS  GPU  NPU  VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMPUE  NPU1 NPU1 NPU  NPU  sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 as=0.15 ad=0.15 ps=1.58 pd=1.58
+XMPUD  NPU  NPU  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 as=0.15 ad=0.15 ps=1.58 pd=1.58
+XMPUS  GPU  NPU  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XRPU1 GPU  RPU1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 XRPU2 RPU1 VMID VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 XMPU  GPD GPU VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58

@@ -28,12 +28,17 @@ XMB3  NB3 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=8 m=4 mult=4 as=2.9 ad=2.9
 * Its low-voltage cascode is gated by IREF, like the reference diode's, not by VBNC: the output
 * stage's P loop must be biased whenever IREF flows, so that it holds MP2's gate before the
 * amplifier wakes up with VDD and turns MP1 on.
-XMB4H IBP VMID NB4H NB4H sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* The lvt diode above it keeps it within 1.8 V while IREF is off, when the VDDA diode carries
+* nothing and NB4H rests near VMID - Vth; without it the cascode reached 2.04 V at slow.
+XMB4D IBPH IBPH IBP IBP sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMB4H IBPH VMID NB4H NB4H sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMB4C NB4H IREF NB4 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 m=3 mult=3 as=2.9 ad=2.9 ps=20.58 pd=20.58
 XMB4  NB4 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=8 m=4 mult=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
 
 * amplifier VDDA sink, 10 uA
-XMB5H IBA VMID NB5H NB5H sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* lvt diode for the same reason as MB4D
+XMB5D IBAH IBAH IBA IBA sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMB5H IBAH VMID NB5H NB5H sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMB5C NB5H VBNC NB5 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
 XMB5  NB5 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=8 m=4 mult=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
