@@ -120,7 +120,7 @@ XMCLP VDDA KP GP GP sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd
 XCKP  KP VDDA sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * KP floor one pfet diode below VDDA
 * Below the knee the sink wins and would pull KP to VSS, past MPS's rating. A follower from VCN
-* left KP at VCN - Vth, 2.1 V under VDDA at slow on 3.6 V; the diode holds it near 1.4 V under.
+* left KP at VCN - Vth, 2.1 V under VDDA at slow on 3.6 V; the diode holds it 1.2 V under.
 XMKF  KP KP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * GN clamp: MN1 held near 1 mA
