@@ -20,7 +20,9 @@ XMBT VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 m=6 mult=6 as=5.8 ad=5.8 p
 XMB2 VBT IREF VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=8 m=4 mult=4 as=3.48 ad=3.48 ps=24.58 pd=24.58
 
 * DAC reference, 10 uA sink
-XMB3C IDAC VBNC NB3 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
+* The cascode copies the reference diode's lvt device, so XMB3's drain sits where XMB1's does.
+* Under VBNC it sat elsewhere and IDAC ran 1.7 % short at slow.
+XMB3C IDAC IREF NB3 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 m=6 mult=6 as=2.9 ad=2.9 ps=20.58 pd=20.58
 XMB3  NB3 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=8 m=4 mult=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * output-stage sink, 5 uA, into a VDDA diode
