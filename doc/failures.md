@@ -33,6 +33,15 @@ Each entry is a failure met while building Hensta, with its cause and the fix.
 
 ## Amplifier and bias
 
+- **The Miller capacitor set both slew and crossover too low.** With 2 pF the loop slewed at 7 V/us and crossed over at 1.17 MHz on gain 4 at slow, and high-range settling took 1.20 us. At 0.8 pF it slews at 16 V/us and settles in 0.32 us, with 60 degrees at the worst case (gain 2, 20 pF, fast).
+- **The NA and NB keepers set the offset.** Their current into GN's side of the summing branch gave -8.7 mV at OUT (offset bench, tt, no mismatch). Each keeper string now ends in an lvt pfet gated by VDD, off in operation, and the nominal offset is +0.1 mV.
+- **MP2 passed its rating in the hold with VDD and IREF gone.** GP held only at VDDA - 0.78 V let MP1 leak, and XP rose to 2.64 V. A GP pull-up that is enabled only while IREF is absent holds XP at 1.79 V (stress bench, slow, VDDA 3.6 V).
+- **A pull-up enabled from the VDD-side bias turned on with VDD at 1.0 V**, took GP to VDDA and put 2.52 V on MAP. Its enable now comes from IREF alone.
+- **GP at VDDA overstresses MAP** while the bias is off, because MAPC holds NA near VCL + Vth (about 1.24 V). The pull-up stops GP one nfet threshold below VDDA, which keeps GP - NA under 1.88 V.
+- **The GP clamp's sense device MPS saw 2.12 V**, because the VCN follower held KP 2.12 V under VDDA. A pfet diode floor puts KP 1.06 to 1.18 V under VDDA.
+- **A long nfet pull-down on the pull-up's gate drew 9 uA at slow** and held it 1 V under VDDA, which gave -8.3 mV of offset. A 1.9 MOhm poly resistor replaced it.
+- **The VDDA-side deep n-well cascodes in hensta_bias reached 2.04 V at the end of the VDDA ramp.** lvt pfet diodes above them (XMB4D, XMB5D) removed it.
+- **IDAC ran 1.7 % short at slow.** The DAC reference sink's cascode was gated by VBNC while the reference diode's is an lvt device gated by IREF, so the two mirror devices saw different drain voltages. The sink's cascode now copies the diode's; a scratch run of the transfer bench at slow moved function_corners from 3.47 to 0.57 LSB.
 - **Trapezoidal ringing in the stress run.** A flop's internal node showed 2.4 V and a cascode node 3.7 V for single time steps at clock edges and ramps. The power-state benches use Gear integration, which removed both.
 - **Sinks pulled GP down with VDD off.** With IREF on and VDD still down, the VAP chain's sink conducted while the summing mirror had no current, so MAP pulled GP down, MP1 turned on and OUT rose to 3.5 V. Every VDDA-side sink in the amplifier now has a VBNC cascode and stops while VDD is down.
 - **The GP clamp's comparator node fell to VSS.** Below the 1 mA knee the sink wins and pulled KP, MPS's drain, to VSS (3.6 V across MPS). An nfet from VDDA with its gate at VCN now floors KP at VCN - Vth.
