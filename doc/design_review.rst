@@ -6,11 +6,9 @@ from the plan and the specification alone. Each row below is a fault that held f
 with the case that shows it, what the design does about it and the bench or recorded run that
 covers it. Figures name their run; all are schematic simulations unless a row says otherwise.
 
-The stress row is not met yet. In the whole sign-off run the worst device reaches 2.62 V at slow
-with VDDA 3.6 V, in the hold with VDD and IREF gone, where nothing yet pulls GP to VDDA. The other
-cases over 1.98 V are listed with it in signoff/pending. Through the steps and range changes of
-that run no output-stage device passes 1.98 V; the amplifier's GP clamp sense device does
-(2.12 V at slow with VDDA 3.6 V).
+The stress row is not met yet. Its figure is set by the internal stack nodes of the logic's kit
+cells (2.16 V at slow, 2.31 V at fast, VDDA 3.6 V), which the analog blocks cannot change, and a
+few analog devices still pass 1.98 V in the power-state transitions; signoff/pending lists them.
 
 First review
 ------------
@@ -30,9 +28,10 @@ First review
      - Slow, VDDA 3.0 V, code 255 on gain 4: gate at OUT - 1.88 V, XP at OUT + 0.2 V, 2.08 V
        across MP2's gate and source
      - blocks stress
-     - The following clamp is a device in MP2's own well from OUT to MP2's gate, so MP2's gate
-       stays about one threshold below OUT (G2P at least OUT - 0.8 to 1.1 V); MP2 is W/L 240 and
-       drops 0.17 V in triode at 525 uA. The N side mirrors it.
+     - A following clamp of two deep n-well nfets in series, each with its p-well on its own
+       source, holds G2P at least about two thresholds below OUT (it engages at 1.31 to 1.45 V
+       at slow and 1.02 to 1.19 V at fast, single-device DC runs). MP2 is W/L 240 and drops
+       0.06 V at 525 uA at slow. The N side mirrors it with two lvt pfets.
      - stress bench (steps 10 to 255 on both ranges, both VDDA levels); output_step and
        output_windows benches, recorded runs at tt, slow and fast
    * - 2
@@ -153,4 +152,119 @@ Second review
      - Each replica loop has its own compensation capacitor on the cascode gate and the replica
        pole is kept above 60 MHz at 5 uA by the ratio of 4
      - output_loops bench: loop gain of each replica loop from 5 uA to 600 uA at every corner,
-       held by the project row replica_phase_margin (45 degrees)
+       held by the row replica_phase_margin (45 degrees) of the drawn core's configuration,
+       on its extracted layout
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read netlist by netlist and its settling waveform at slow examined.
+Figures below are from `signoff sim` runs of signoff/hensta.toml with the output stage simulated
+from its extracted layout, unless a row says schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 24 9 25 20
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The loop was over-compensated
+     - 78 to 89 degrees everywhere, 1.17 MHz gain-4 crossover at slow, settle_high 1.20 us
+     - blocks settle_high
+     - Miller capacitor from 2 pF to 0.8 pF: 2.89 MHz gain-4 crossover at slow, 60.2 degrees at
+       the worst case (fast, gain 2, 20 pF), 16 V/us slew at slow (schematic)
+     - stability bench at every corner (crossover printed as ugf_mhz); settle bench, 0.32 us on
+       gain 4 at slow
+   * - 15
+     - The output stage lost its gain at the top of the high range
+     - Slow, step 10 to 255: rising tail 0.29 us against 0.13 us falling
+     - blocks settle_high
+     - The wider loop and the faster Miller node took the rising tail to 0.032 us; the falling
+       tail (0.041 us) is now the slower one
+     - settle bench prints both tails; project row settle_tails (at most 1.25)
+   * - 16
+     - The following clamps' wells sat on XP and XN
+     - XMPF and XMNF with their wells on the cascodes' sources
+     - breaks the well rule
+     - Two-device clamps, every device's well on its own source
+     - LVS of the drawn core (every body terminal compared); stress bench
+   * - 17
+     - The NA and NB keepers set the systematic offset
+     - -8.7 mV at OUT at tt with no mismatch
+     - blocks offset
+     - Each keeper string ends in an lvt pfet gated by VDD, off in operation: +0.1 mV
+     - offset row at tt; project row offset_corners at slow and fast
+   * - 18
+     - The plan's single-device clamp engaged too close to OUT
+     - Slow, VDDA 3.0 V, code 255: OUT stops near 2.5 V
+     - blocks function
+     - The two-device clamp engages near two thresholds; OUT reaches 2.889 V at 525 uA
+       (output_windows, slow, schematic), and code 255 settles at 2.602 V on gain 4 at slow
+     - settle and transfer benches at slow (code 255 on gain 4)
+   * - 19
+     - The keepers' area was undercounted
+     - 26 poly segments of 0.35 x 1000 um, about 0.044 mm2
+     - costs area
+     - Keepers switched off in operation; four segments remain on G2P and G2N and two on each of
+       NA and NB. The drawn core is 0.025 mm2 (signoff's area figure)
+     - drawn core's configuration (area_um2)
+   * - 20
+     - The CI projection assumed 8 busy cores
+     - 112 CPU minutes took 24 minutes
+     - costs the CI aim
+     - Wall time per bench recorded from the whole run
+     - README table of wall time per bench
+   * - 21
+     - Kit-cell internal nodes of the logic pass the rating in the stress run
+     - nor3_1 stack nodes at 2.16 V (slow) to 2.35 V (tt, fast) as three inputs rise together
+     - blocks stress
+     - None yet. A bench of that one cell shows the two stack nodes float when all three pfets
+       turn off, and the rising gates lift them 0.45 to 0.55 V over VDD. Giving the cell's
+       transistors the junctions of a Magic extraction of the cell leaves 2.2 to 2.3 V, so the
+       missing diffusion areas of the kit netlist do not explain it
+     - stress bench, logic nodes kept in the figure; recorded one-cell runs (below)
+   * - 22
+     - Margins of met rows were thin
+     - function_corners 3.47 of 4 LSB and settle_low 0.44 of 0.5 us at slow
+     - costs margin
+     - IDAC's copy fixed in the bias (function_corners 1.37 LSB at slow); settle_low 0.18 us at
+       slow
+     - crossings recorded in doc/crossings.md
+
+
+Kit-cell internal nodes, recorded run
+-------------------------------------
+
+The stress run names the nor3_1 that decodes T1_B (its stack nodes between the three series
+pfets). A scratch bench of that cell, driven from CODE5 to CODE7 through buf_2 cells with their
+decode fan-out and a dfstp_2 load, gave the largest stack-node voltage and drain-source voltage
+of the pfet below it (input edges 0.24 to 0.42 ns at slow, 0.17 to 0.30 ns at fast):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Kit netlist, no junctions
+     - Junction areas and perimeters from a Magic extraction of the cell
+     - Full Magic extraction with wiring
+   * - slow
+     - 2.164 V / 2.157 V
+     - 2.248 V / 2.216 V
+     - 2.229 V / 2.201 V
+   * - tt
+     - 2.349 V / 2.338 V
+     - 2.312 V / 2.288 V
+     - 2.303 V / 2.280 V
+   * - fast
+     - 2.346 V / 2.311 V
+     - 2.310 V / 2.274 V
+     - 2.307 V / 2.271 V
+
+Adding 5 fF from each stack node to VPWR held it at 1.874 V at slow, and slowing the input edges
+to 3.5 ns brought it only to 2.07 V. The junctions that the extraction adds are far smaller than
+5 fF, so the extracted logic will not settle this case by itself.
