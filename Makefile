@@ -43,6 +43,10 @@ $(GDS): layout/hensta_output.tcl spice/hensta_output.spice
 	$(MAGIC) layout/hensta_output.tcl < /dev/null
 	test -f $@
 
+# committed picture of the drawn core
+doc/hensta_output_layout.png: $(GDS) scripts/layout_png.py
+	klayout -zz -r scripts/layout_png.py -rd gds=$(GDS) -rd png=$@
+
 drc: layout
 	signoff run signoff/hensta_output.toml --only drc
 
