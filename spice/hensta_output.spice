@@ -40,6 +40,9 @@ XMNFB fn fn G2N G2N sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=1 as=1.16 ad=1.16 ps
 XMPBIAS IBP IBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 m=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 * matches XMPBIAS, 5 uA tail
 XMPTAIL ptail IBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 m=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* Tail floor, deep n-well, off in operation. With the loop unbiased during the VDDA ramp, the
+* pair's well capacitance held the tail near 0.43 VDDA, 2.06 V below VDDA. It now stops near VCN - Vth.
+XMNTF VDDA VCN ptail ptail sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * W/L 12: near weak inversion at 2.5 uA, so the tail keeps its headroom at slow
 XMPA pout XPR ptail ptail sky130_fd_pr__pfet_01v8 w=6 l=0.5 m=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
 * matches XMPA
@@ -101,7 +104,9 @@ XCGN G2N VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1
 * bias sense, two inverters: IBN into KS (VCP to VSS), KS into KR (VMID to VSS)
 * IBN copy of 1.25 uA against the pfet, which is nearly off with IBN present
 XMKSN ks IBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMKSP ks IBN VCP VCP sky130_fd_pr__pfet_01v8 w=0.42 l=4 m=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* lvt: with IREF off IBN rests near 0.5 V, and at slow, -40 C a pfet_01v8 was off at VCP - IBN,
+* so KS floated and never turned KR low
+XMKSP ks IBN VCP VCP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 m=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 * L 2 on the pfet, which sees VMID - VCP when off
 XMKRP kr ks VMID VMID sky130_fd_pr__pfet_01v8 w=0.42 l=2 m=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XMKRN kr ks VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
