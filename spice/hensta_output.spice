@@ -40,8 +40,9 @@ XMNFB fn fn G2N G2N sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=1 as=1.16 ad=1.16 ps
 XMPBIAS IBP IBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 m=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 * matches XMPBIAS, 5 uA tail
 XMPTAIL ptail IBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 m=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
-* Tail floor, deep n-well, off in operation. With the loop unbiased during the VDDA ramp, the
-* pair's well capacitance held the tail near 0.43 VDDA, 2.06 V below VDDA. It now stops near VCN - Vth.
+* Tail floor, deep n-well, off in operation. With the loop unbiased during the VDDA ramp, the tail
+* only followed its capacitance and stayed near 0.43 VDDA, 2.06 V below VDDA at slow. It now stops
+* near VCN - Vth.
 XMNTF VDDA VCN ptail ptail sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * W/L 12: near weak inversion at 2.5 uA, so the tail keeps its headroom at slow
 XMPA pout XPR ptail ptail sky130_fd_pr__pfet_01v8 w=6 l=0.5 m=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
