@@ -18,10 +18,17 @@ sim: $(VENV)/done
 
 test: $(VENV)/done layout
 	$(PY) -m pytest -q tests
-	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/logs
+	@# configurations run side by side; each log is printed whole once it ends
+	@pids=""; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml|*/scratch_*) continue ;; esac; \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	status=0; for entry in $$pids; do \
+	  wait $${entry%%:*} || status=1; cat build/logs/$${entry#*:}.log; \
+	done; \
+	exit $$status
 
 setup: $(VENV)/done
 

@@ -17,6 +17,8 @@ Each entry is a failure met while building Hensta, with its cause and the fix.
 - **The switch on the XNR keeper lifted its floating middle node 0.55 V as the bias came on**, so the OUT-gated nfet saw 2.38 V. A short switch and a 30 fF MIM on that node removed it.
 - **VMID lagged the VDDA ramp by 44.8 mV** because every tap capacitor went to VSS. The ladder's tap capacitors are split between VDDA and VSS in the string's ratio, which gives 7.9 mV.
 - **XP fell 0.15 V below its window in the idle case at fast** once the always-on XP keeper was gone: the G2P limiter held G2P at VMID - 0.37 V, where MP2R out-leaked MP1R. With the limiter's gate on VCN, XP holds 1.79 V instead of 1.58 V (scratch DC run).
+- **The P loop's tail floated during the unbiased VDDA ramp.** Nothing drove ptail, so it stayed near 0.43 VDDA and put 2.06 to 2.09 V across XMPTAIL (extracted core, stress bench, VDDA 3.6 V). An nfet from VDDA gated by VCN floors the tail near VCN - Vth and is off in operation; removing it in a scratch run brought 2.27 V back.
+- **The bias-sense node KS floated at slow and cold with IREF off.** IBN rests near 0.5 V there, which leaves a pfet_01v8 off at VCP - IBN, so KS sat wherever wiring coupling put it and KR never fell. Whether the keepers engaged then depended on the layout, and XP sagged to 1.38 V. The sense pfet is lvt; the same pfet_01v8 at L 2 did not move KS.
 
 ## DAC
 
