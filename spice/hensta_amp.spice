@@ -2,16 +2,17 @@
 .subckt hensta_amp VDD VDDA VSS INP INN OUT VMID VCN VCP VCL VBN VBNC VBT IBA GP GN
 
 * input pair, pfet_01v8_lvt on VDD
-* W L of 240 um2 a device keeps the pair's sigma near 1 mV. The well goes to VDD on purpose: near
+* L of 1 um gives 480 um2 a device, 0.5 mV of Vth sigma each. The well goes to VDD on purpose: near
 * 0 V input the body effect lifts the sources clear of the fold nodes at the fast corner, and near
 * 0.65 V it has almost vanished, so the tails keep their headroom at the slow corner.
-XM1 F1 INN S1 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 m=24 mult=24 as=5.8 ad=5.8 ps=40.58 pd=40.58
-XM2 F2 INP S2 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 m=24 mult=24 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XM1 F1 INN S1 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 m=24 mult=24 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XM2 F2 INP S2 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 m=24 mult=24 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
 * split tails, 12 uA each
-* Long and wide so that their mismatch through the degeneration stays near 0.4 mV at the input.
-XMT1 S1 VBT VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 m=6 mult=6 as=5.8 ad=5.8 ps=40.58 pd=40.58
-XMT2 S2 VBT VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 m=6 mult=6 as=5.8 ad=5.8 ps=40.58 pd=40.58
+* L of 8 um halves their gm against L 4 and doubles the area. A tail's Vth moves the input by
+* about 2.1 times its own shift at slow, so their share of the sigma falls from about 0.8 mV to 0.4.
+XMT1 S1 VBT VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 m=6 mult=6 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XMT2 S2 VBT VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 m=6 mult=6 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
 * source degeneration, about 16 kOhm
 * Cuts the pair's weak-inversion gm to about 90 uS, so the 24 uA tail still slews the Miller
@@ -22,11 +23,14 @@ XRD2 SM S2 VSS sky130_fd_pr__res_high_po w=1 l=24
 * fold sinks, 30 uA each from VBN (10 uA on W 40 L 8 in hensta_bias)
 * 1.25 times the whole tail, so that neither fold node starves in a full-scale step. W/L of 15
 * keeps them saturated with the fold nodes near 0.2 V, where the pair still has 0.1 V at 0 V input
-* and the fast corner.
-XMF1 F1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=8 m=8 mult=8 as=4.35 ad=4.35 ps=30.58 pd=30.58
-XMF2 F2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=8 m=8 mult=8 as=4.35 ad=4.35 ps=30.58 pd=30.58
+* and the fast corner. Their Vth reaches the input about 6.7 times over at slow, the largest
+* factor in the block, so they are drawn at four times the area of the W/L of 15 they need.
+XMF1 F1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=16 m=16 mult=16 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XMF2 F2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=16 m=16 mult=16 as=4.35 ad=4.35 ps=30.58 pd=30.58
 
 * fold cascodes
+* Kept small on purpose. At four times the area they sit lower on the fold nodes, and the nominal
+* offset at slow moved from 0.9 to 3.9 mV at the output.
 XMC1 C1 VBNC F1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=2 mult=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
 XMC2 GN VBNC F2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=2 mult=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
@@ -36,9 +40,10 @@ XMC2 GN VBNC F2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=2 mult=2 as=2.9 ad=2.9 
 XMCH1 PD VCN C1 C1 sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=2 mult=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * summing mirror on VDDA, 18 uA
-* L of 8 um gives the GP node a few MOhm without a cascode.
-XMPD PD PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=8 m=2 mult=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
-XMPO GP PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=8 m=2 mult=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+* L of 12 um gives the GP node a few MOhm without a cascode and cuts the mirror's share of the
+* offset by about a fifth against L 8, at the price of 1.5 times the PD pole's capacitance.
+XMPD PD PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=12 m=2 mult=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XMPO GP PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=12 m=2 mult=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
 * floating class-AB control, split across the stack
 * MAP and MAN set the quiescent current by their translinear loops; MAPC (gate VCL) and
@@ -126,7 +131,7 @@ XMKF  KP KP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 
 * GN clamp: MN1 held near 1 mA
 * MNS is MN1 at 1/80 scale against 12.5 uA from VDD; KN falls when MN1 passes 1 mA and MCLN
 * pulls GN down. With VDD down KN sits low, so the clamp also holds GN near VSS.
-XMSE  KN VBT VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=4 m=6 mult=6 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMSE  KN VBT VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=8 m=6 mult=6 as=2.9 ad=2.9 ps=20.58 pd=20.58
 XMNS  KN GN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.15 ad=0.15 ps=1.58 pd=1.58
 XMCLN VSS KN GN GN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XCKN  KN VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8

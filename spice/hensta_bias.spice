@@ -11,12 +11,13 @@ XMB1C IREF IREF NB1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 m=6 mult=6 as=2.9 a
 
 * cascode line, about Vgs + 0.35 V
 XMBC  VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=8 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XMBCS VBNC VBT VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 m=2 mult=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XMBCS VBNC VBT VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 m=2 mult=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
 * tail line, diode matched to the amplifier's tail fingers, 12 uA
+* Every VBT device is L 8 like the tails, so the ratios hold.
 * Its sink is not cascoded: VBNC is made from VBT, and a cascode here would allow a state with
 * no current at all.
-XMBT VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 m=6 mult=6 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XMBT VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 m=6 mult=6 as=5.8 ad=5.8 ps=40.58 pd=40.58
 XMB2 VBT IREF VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=8 m=4 mult=4 as=3.48 ad=3.48 ps=24.58 pd=24.58
 
 * DAC reference, 10 uA sink
@@ -45,7 +46,7 @@ XMB5C NB5H VBNC NB5 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.5
 XMB5  NB5 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=8 m=4 mult=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * output-stage source, 5 uA from VDD
-XMB6 IBN VBT VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=4 m=5 mult=5 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMB6 IBN VBT VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=8 m=5 mult=5 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * wire load, estimated
 CW1 IREF VSS 20f
