@@ -24,9 +24,10 @@ XRD2 SM S2 VSS sky130_fd_pr__res_high_po w=1 l=24
 * 1.25 times the whole tail, so that neither fold node starves in a full-scale step. W/L of 15
 * keeps them saturated with the fold nodes near 0.2 V, where the pair still has 0.1 V at 0 V input
 * and the fast corner. Their Vth reaches the input about 6.7 times over at slow, the largest
-* factor in the block, so they are drawn at four times the area of the W/L of 15 they need.
-XMF1 F1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=16 m=16 mult=16 as=4.35 ad=4.35 ps=30.58 pd=30.58
-XMF2 F2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=16 m=16 mult=16 as=4.35 ad=4.35 ps=30.58 pd=30.58
+* factor in the block. At four times this area they stretched the gain-4 settling at slow
+* from 0.55 to 1.6 us, with a long tail.
+XMF1 F1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=8 m=8 mult=8 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XMF2 F2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=8 m=8 mult=8 as=4.35 ad=4.35 ps=30.58 pd=30.58
 
 * fold cascodes
 * Kept small on purpose. At four times the area they sit lower on the fold nodes, and the nominal
@@ -137,9 +138,9 @@ XMCLN VSS KN GN GN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58
 XCKN  KN VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * cascoded Miller capacitor, OUT to the fold node under MC2
-* 0.8 pF puts the gain-4 crossover near 2.9 MHz at slow and leaves 60 degrees on gain 2 with
-* 20 pF at fast, the worst case.
-XCC OUT F2 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* 1.15 pF puts the gain-4 crossover near 1.9 MHz at slow. The longer pair costs about 5 degrees
+* against L 0.5, and this buys them back on gain 2 with 20 pF at fast, the worst case.
+XCC OUT F2 sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 * wire load, estimated
 CW1 GP VSS 20f
