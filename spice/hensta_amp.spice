@@ -42,7 +42,7 @@ XMCH1 PD VCN C1 C1 sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=2 mult=2 as=2.9 ad=2.9 p
 
 * summing mirror on VDDA, 18 uA
 * L of 12 um gives the GP node a few MOhm without a cascode and cuts the mirror's share of the
-* offset by about a fifth against L 8, at the price of 1.5 times the PD pole's capacitance.
+* offset by about a third against L 8, at the price of 1.5 times the PD pole's capacitance.
 XMPD PD PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=12 m=2 mult=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
 XMPO GP PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=12 m=2 mult=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
