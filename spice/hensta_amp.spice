@@ -138,9 +138,10 @@ XMCLN VSS KN GN GN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58
 XCKN  KN VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * cascoded Miller capacitor, OUT to the fold node under MC2
-* 1.15 pF puts the gain-4 crossover near 1.9 MHz at slow. The longer pair costs about 5 degrees
-* against L 0.5, and this buys them back on gain 2 with 20 pF at fast, the worst case.
-XCC OUT F2 sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+* About 1 pF: 2.1 MHz gain-4 crossover at slow and 56.6 degrees on gain 2 with 20 pF at fast,
+* the worst case. The pair's L of 1 um (for offset) costs about 5 degrees against L 0.5, so the
+* plan's 2.5 MHz at slow would leave under 55 degrees (20 x 20 gave 2.46 MHz and 52.7 degrees).
+XCC OUT F2 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * wire load, estimated
 CW1 GP VSS 20f
