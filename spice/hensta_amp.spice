@@ -41,10 +41,11 @@ XMC2 GN VBNC F2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=2 mult=2 as=2.9 ad=2.9 
 XMCH1 PD VCN C1 C1 sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=2 mult=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * summing mirror on VDDA, 18 uA
-* L of 12 um gives the GP node a few MOhm without a cascode and cuts the mirror's share of the
-* offset by about a third against L 8, at the price of 1.5 times the PD pole's capacitance.
-XMPD PD PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=12 m=2 mult=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
-XMPO GP PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=12 m=2 mult=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+* Keep PD's capacitance small: at W 20 L 12 its pole made the loop ring after large steps, and
+* the falling step on gain 2 at fast took 0.53 us. W 10 L 8 keeps W 20 L 8's pole with half the
+* area; both gave the same offset spread in 30 samples at slow.
+XMPD PD PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=8 m=2 mult=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMPO GP PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=8 m=2 mult=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * floating class-AB control, split across the stack
 * MAP and MAN set the quiescent current by their translinear loops; MAPC (gate VCL) and

@@ -44,6 +44,10 @@ Each entry is a failure met while building Hensta, with its cause and the fix.
 - **A long nfet pull-down on the pull-up's gate drew 9 uA at slow** and held it 1 V under VDDA, which gave -8.3 mV of offset. A 1.9 MOhm poly resistor replaced it.
 - **The VDDA-side deep n-well cascodes in hensta_bias reached 2.04 V at the end of the VDDA ramp.** lvt pfet diodes above them (XMB4D, XMB5D) removed it.
 - **IDAC ran 1.7 % short at slow.** The DAC reference sink's cascode was gated by VBNC while the reference diode's is an lvt device gated by IREF, so the two mirror devices saw different drain voltages. The sink's cascode now copies the diode's; a scratch run of the transfer bench at slow moved function_corners from 3.47 to 0.57 LSB.
+- **Larger fold sinks slowed settling.** At four times their area (W 15 L 16 m 16), for offset, settling at slow went from 0.55 to 1.63 us on gain 4 and from 0.36 to 0.94 us on gain 2. They stay at W 15 L 8 m 8.
+- **Larger fold cascodes moved the offset.** At four times the area they sat lower on the fold nodes and moved the nominal offset at slow from 0.9 to 3.9 mV at the output. They stay at W 10 L 0.5 m 2.
+- **The longer input pair cost phase margin.** L 1 instead of 0.5 (for offset) cost about 5.6 degrees on gain 2 with 20 pF at fast. The Miller capacitor went from 0.8 to about 1 pF, which gives 56.6 degrees there and 2.1 MHz gain-4 crossover at slow.
+- **A longer summing mirror made the loop ring.** At W 20 L 12 (for offset) PD's pole fell, the gain-2 step at fast undershot by 30 mV on the way down and settled in 0.53 us against the 0.5 us limit. Back at L 8 it settles in 0.26 us; W 10 L 8 keeps that pole with half the area (0.21 us).
 - **Trapezoidal ringing in the stress run.** A flop's internal node showed 2.4 V and a cascode node 3.7 V for single time steps at clock edges and ramps. The power-state benches use Gear integration, which removed both.
 - **Sinks pulled GP down with VDD off.** With IREF on and VDD still down, the VAP chain's sink conducted while the summing mirror had no current, so MAP pulled GP down, MP1 turned on and OUT rose to 3.5 V. Every VDDA-side sink in the amplifier now has a VBNC cascode and stops while VDD is down.
 - **The GP clamp's comparator node fell to VSS.** Below the 1 mA knee the sink wins and pulled KP, MPS's drain, to VSS (3.6 V across MPS). An nfet from VDDA with its gate at VCN now floors KP at VCN - Vth.

@@ -1,0 +1,55 @@
+# Crossings
+
+The sign-off corners put slow devices with low supplies, cold and high passives, and fast devices
+with high supplies, hot and low passives. The specification's ranges allow every other
+combination too, so each block's shortest bench was run once, outside CI, at six crossings:
+
+| Crossing | Devices | VDD | VDDA | Temperature | Resistors and capacitors |
+|---|---|---|---|---|---|
+| ss_cold_high | ss | 1.9 V | 3.6 V | -40 C | high |
+| ff_hot_low | ff | 1.7 V | 3.0 V | 85 C | low |
+| ff_passives_high | ff | 1.9 V | 3.6 V | 85 C | high |
+| ss_passives_low | ss | 1.7 V | 3.0 V | -40 C | low |
+| ss_hot | ss | 1.7 V | 3.0 V | 85 C | high |
+| ff_cold | ff | 1.9 V | 3.6 V | -40 C | low |
+
+The runs used `signoff sim` with a scratch configuration that includes signoff/hensta.toml and
+adds these corners. The output stage is simulated from its extracted layout except in the
+output_loops runs, which used its schematic (`--schematic`). Figures are from the design as it
+stands in the repository at the commit that adds this file, except where a row names an earlier
+design.
+
+## Results
+
+| Bench | Figure | ss_cold_high | ff_hot_low | ff_passives_high | ss_passives_low | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|---|
+| dac_cell | cell margin, mV (limit 50) | 158.7 | 259.7 | 161.0 | 154.3 | 235.0 | 255.0 |
+| output_loops | replica phase margin, deg (45) | 59.0 | 59.5 | 61.7 | 57.9 | 61.3 | 58.6 |
+| stability | worst phase margin, deg (45) | 66.1 | 55.6 | 64.9 | 56.2 | 63.6 | 58.3 |
+| stability | gain-4 crossover with 20 pF, MHz | 2.13 | 2.79 | 1.84 | 3.26 | 1.85 | 3.26 |
+| settle | gain 4, us (1.0) | 0.503 | 0.395 | 0.581 | 0.334 | 0.579 | 0.336 |
+| settle | gain 2, us (0.5) | 0.316 | 0.495 | **0.744** | 0.345 | 0.395 | 0.404 |
+| settle | gain-4 tail ratio (1.25) | 1.04 | 1.20 | 1.06 | 1.04 | 1.00 | 1.09 |
+
+The dac_cell figures at ss_cold_high, ff_passives_high and ff_cold are from the design before the
+steering switches were widened (W 1); the others are after (W 4).
+
+## What the crossings found
+
+**DAC cell at ss_hot.** With W 1 steering switches the cascode was only 45.6 mV above saturation,
+against the project's 50 mV row. The cascode's gate is at VSS, so its margin is roughly its own
+threshold less the common node's voltage, which the lvt switch sets. Slow devices at 85 C lower
+the cascode's threshold while the switch still needs its overdrive for 16 uA. Switches of W 4
+give 235 mV there, and the case is kept as the project row dac_headroom_hot (slow corner at 85 C).
+
+**Low-range settling with fast devices, high passives and 85 C.** The falling step to code 10 on
+gain 2 undershoots to about 30 mV against its final 51 mV and then recovers over about 0.4 us,
+with a slow overshoot, so it settles in 0.744 us against the 0.5 us limit. ff_hot_low shows the
+same undershoot with a faster recovery (0.495 us, under the 15 % margin). The recovery is the
+loop bringing the P side back from cut-off near the bottom of the range. This crossing cannot be
+written as a row of the configuration, because a row cannot set the passives' corner apart from
+the devices', so it is listed in signoff/pending.
+
+**Slow tails on gain 4.** At ss_cold_high, ff_passives_high and ss_hot the last part of both steps
+has a time constant near 0.15 us instead of the 0.03 us seen elsewhere, so high-range settling
+reaches 0.58 us, inside the 1.0 us limit but at the 0.6 us stretch figure.
