@@ -1,14 +1,4 @@
-# hensta_output layout: placed and wired from spice/hensta_output.spice
-#
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
-#     layout/hensta_output.tcl   (make layout; writes build/gds/hensta_output.gds)
-#
-# Every transistor of the netlist is drawn as one or more units in a single row: a unit has its
-# fingers side by side, a body tap strip under them and three or four horizontal straps (source and
-# body on metal1 below, gate on metal1 above, drain on metal2 above that). Each strap rises on
-# metal3 beside the fingers to its net's metal4 track in a channel. The lower row holds the pfets,
-# then the deep n-well nfets in one deep n-well split by n-well strips. The upper row, upside down
-# over the channel, holds the substrate nfets, the MIM capacitors and the poly resistors.
+# hensta_output layout, placed and wired from its netlist (make layout)
 
 set top hensta_output
 set netlist spice/hensta_output.spice
@@ -16,17 +6,16 @@ set gds build/gds/hensta_output.gds
 if {[info exists env(HENSTA_NETLIST)]} { set netlist $env(HENSTA_NETLIST) }
 if {[info exists env(HENSTA_GDS)]} { set gds $env(HENSTA_GDS) }
 
-# matched groups: finger order in units of two fingers, D a dummy at each end
-# Each replica sits in the middle of its main device, so the two share one centroid.
+# matched groups: main device, replica or partner, dummies at the ends
+# The replica's units are spread about the middle of the group, so the two share one centroid.
 set groups {
-    {XMP1 XMP1R} {D A A A A B A A B A A A A D}
-    {XMP2 XMP2R} {D A A A B A A B A A A D}
-    {XMN2 XMN2R} {D A A B A A B A A D}
-    {XMN1 XMN1R} {D A A B A A B A A D}
-    {XMPA XMPB} {A B B A}
-    {XMNA XMNB} {A B B A}
+    {XMP1 XMP1R} 1
+    {XMP2 XMP2R} 1
+    {XMN2 XMN2R} 1
+    {XMN1 XMN1R} 1
+    {XMPA XMPB} 0
+    {XMNA XMNB} 0
 }
-set unit_fingers 2
 
 # ---------------------------------------------------------------------------------------------
 # netlist
@@ -222,7 +211,7 @@ proc mos_unit {device fingers w {nets {}}} {
 # matched groups first, each a run of units
 set runs {}
 set grouped {}
-foreach {names order} $groups {
+foreach {names dummies} $groups {
     lassign $names name_a name_b
     if {![dict exists $by_name $name_a] || ![dict exists $by_name $name_b]} { continue }
     set a [dict get $by_name $name_a]
@@ -251,7 +240,7 @@ foreach {names order} $groups {
     }
     set run {}
     set body [lindex [dict get $a nets] 3]
-    if {[lsearch $order D] >= 0} {
+    if {$dummies} {
         lappend run [mos_unit $a $fingers $w [list $body $body $body $body]]
     }
     for {set i 0} {$i < $total} {incr i} {
@@ -261,7 +250,7 @@ foreach {names order} $groups {
             lappend run [mos_unit $a $fingers $w]
         }
     }
-    if {[lsearch $order D] >= 0} {
+    if {$dummies} {
         lappend run [mos_unit $a $fingers $w [list $body $body $body $body]]
     }
     lappend runs $run

@@ -24,11 +24,13 @@ IREF -> hensta_bias ==bias==> hensta_amp --GP, GN--> hensta_output ---> OUT (pin
 On a machine with the SKY130 kit, ngspice and the sign-off tool (see Tools below):
 
     make sim      # RANGE=high|low, CODE=N or STEP=A:B, CORNER=tt|slow|fast
-    make test     # pytest, then the sign-off of every configuration in signoff/
+    make test     # layout, pytest, then the sign-off of every configuration in signoff/
 
 Both set up a Python environment in build/venv first (numpy, matplotlib, pytest from PyPI).
 `make sim` defaults to RANGE=high STEP=10:255 CORNER=tt, prints the settling time (or, with CODE,
-the output voltage) and writes a plot under build/.
+the output voltage) and writes a plot under build/. The layout core has its own targets:
+`make layout` (Magic, writes build/gds/hensta_output.gds), `make drc`, `make lvs` and `make pex`
+(through the sign-off tool on signoff/hensta_output.toml), and `make doc/hensta_output_layout.png`.
 
 ## Blocks
 
@@ -39,10 +41,37 @@ the output voltage) and writes a plot under build/.
 | hensta_dac | spice/hensta_dac.spice | VDD | 255 cascoded pfet_01v8 units of 0.5 uA, pfet_01v8_lvt steering pairs, 5.08 kOhm res_high_po load |
 | hensta_ladder | spice/hensta_ladder.spice | VDDA | res_high_po string with taps at 0.65, 0.5, 0.35 and 0.2 VDDA, MIM decoupling |
 | hensta_amp | spice/hensta_amp.spice | VDD, VDDA | Degenerated pfet_01v8_lvt pair with split tails, folded cascode, class-AB summing branch split across the stack, GP and GN current clamps, cascoded Miller capacitor |
-| hensta_output | spice/hensta_output.spice | VDDA | MP1, MP2, MN2, MN1 stack, replica stacks with local loops setting the cascode gates, following clamps and keepers |
+| hensta_output | spice/hensta_output.spice, drawn by layout/hensta_output.tcl | VDDA | MP1, MP2, MN2, MN1 stack, replica stacks with local loops setting the cascode gates, two-device following clamps, keepers switched by a bias sense |
 | hensta_divider | spice/hensta_divider.spice | VDD | Four 10 kOhm res_high_po segments, nfet tap switches, lead capacitor |
 
 spice/hensta.spice is the top level (hensta) and the analog core without the logic (hensta_core).
+
+## Layout core
+
+![hensta_output layout](doc/hensta_output_layout.png)
+
+The output stage and its dynamic bias (hensta_output) are drawn by layout/hensta_output.tcl,
+which reads spice/hensta_output.spice, so the layout follows the schematic without a second
+device list. Every transistor is drawn as one or more units: fingers side by side, a body tap
+strip under them, source and body straps on metal1 below, the gate strap on metal1 above and
+the drain strap on metal2 above that. The lower row holds the pfets and then the nfets whose
+bodies are not VSS; the upper row, upside down, holds the substrate nfets, the MIM capacitors
+and the folded res_high_po keepers. Each strap rises on metal3 to its net's metal4 track in the
+channel between the rows.
+
+- Each replica is interleaved with its main device (MP1 with MP1R, MP2 with MP2R, MN2 with MN2R,
+  MN1 with MN1R), its units spread about the middle of the group so both share one centroid,
+  with a dummy unit at each end. The loops' input pairs are drawn ABBA from half-width fingers.
+- Every pfet sits in an n-well on its own body net, so MP2 and MP2R each have their own. MN2,
+  MN2R and every other nfet whose body is not VSS sit in one deep n-well, each in its own
+  p-well, split by n-well strips and ringed by n-well on VDDA.
+- Every net is labelled on its metal4 track, and the ten ports are numbered as in the subcircuit.
+- No guard ring is drawn around the VDDA-side group; every unit has its own tap strip instead.
+
+The drawn core is 25,581 um2 (signoff's area figure of hensta_output), against the 0.011 mm2
+counted from the netlist with layout factors: the channel's tracks take about half of it. DRC
+(KLayout's kit deck and Magic's full rules) has no error and LVS matches. The planted layout
+fault in tests/faults/ draws MN2 without its deep n-well, which LVS catches.
 
 ## Results
 
@@ -82,7 +111,7 @@ The whole run took 24 minutes on 8 cores. The heaviest benches are stress (six r
 The sign-off command `signoff` is a tool this project needs: CI runs `signoff run` on each
 configuration in signoff/, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in signoff/pending with its reason. The project also
-needs ngspice 45, the sky130A kit under $PDK_ROOT, Python 3 with venv, and make.
+needs ngspice 45, the sky130A kit under $PDK_ROOT, Magic and KLayout, Python 3 with venv, and make.
 
 ## Layout of the repository
 
@@ -90,8 +119,9 @@ needs ngspice 45, the sky130A kit under $PDK_ROOT, Python 3 with venv, and make.
 |---|---|
 | spice/ | one subcircuit a block, and the top level |
 | rtl/, scripts/ | the logic in SystemVerilog and the generator of its kit-cell netlist |
+| layout/ | the Magic script that draws the output stage from its netlist |
 | benches/ | ngspice decks, one a bench; benches/stim/ is generated by `make stimulus` |
 | hensta/ | Python: stimulus, settling, transfer, stress and `make sim` |
-| tests/ | pytest on known waveforms in tests/cases/ |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review table and failure log |
+| tests/ | pytest on known waveforms in tests/cases/; tests/faults/ holds the planted faults |
+| signoff/ | the configurations (hensta, and hensta_output for the drawn core), the locked limits and the pending list |
+| doc/ | design review table, failure log, crossings and the layout picture (generated by make) |

@@ -15,9 +15,9 @@ combination too, so each block's shortest bench was run once, outside CI, at six
 
 The runs used `signoff sim` with a scratch configuration that includes signoff/hensta.toml and
 adds these corners. The output stage is simulated from its extracted layout except in the
-output_loops runs, which used its schematic (`--schematic`). Figures are from the design as it
-stands in the repository at the commit that adds this file, except where a row names an earlier
-design.
+output_loops runs, which used its schematic (`--schematic`). Most runs were made with the
+summing mirror at W 20 L 12; the mirror then went to W 10 L 8 because of what the settle runs
+found, and only the low-range settle runs and the sign-off corners were repeated after that.
 
 ## Results
 
@@ -29,10 +29,13 @@ design.
 | stability | gain-4 crossover with 20 pF, MHz | 2.13 | 2.79 | 1.84 | 3.26 | 1.85 | 3.26 |
 | settle | gain 4, us (1.0) | 0.503 | 0.395 | 0.581 | 0.334 | 0.579 | 0.336 |
 | settle | gain 2, us (0.5) | 0.316 | 0.495 | **0.744** | 0.345 | 0.395 | 0.404 |
+| settle, mirror W 10 L 8 | gain 2, us (0.5) | 0.213 | 0.206 | 0.278 | not run | 0.218 | not run |
 | settle | gain-4 tail ratio (1.25) | 1.04 | 1.20 | 1.06 | 1.04 | 1.00 | 1.09 |
 
 The dac_cell figures at ss_cold_high, ff_passives_high and ff_cold are from the design before the
-steering switches were widened (W 1); the others are after (W 4).
+steering switches were widened (W 1); the others are after (W 4). The transfer bench met
+function_corners (4 LSB) at every crossing: 1.47, 1.48, 0.96, 2.01, 0.88 and 2.17 LSB in the
+order of the table, each worst at code 255, where the DAC's full scale runs 0.6 to 0.8 % high.
 
 ## What the crossings found
 
@@ -42,13 +45,14 @@ threshold less the common node's voltage, which the lvt switch sets. Slow device
 the cascode's threshold while the switch still needs its overdrive for 16 uA. Switches of W 4
 give 235 mV there, and the case is kept as the project row dac_headroom_hot (slow corner at 85 C).
 
-**Low-range settling with fast devices, high passives and 85 C.** The falling step to code 10 on
-gain 2 undershoots to about 30 mV against its final 51 mV and then recovers over about 0.4 us,
-with a slow overshoot, so it settles in 0.744 us against the 0.5 us limit. ff_hot_low shows the
-same undershoot with a faster recovery (0.495 us, under the 15 % margin). The recovery is the
-loop bringing the P side back from cut-off near the bottom of the range. This crossing cannot be
-written as a row of the configuration, because a row cannot set the passives' corner apart from
-the devices', so it is listed in signoff/pending.
+**Low-range settling with fast devices, high passives and 85 C.** With the summing mirror at
+W 20 L 12 the falling step to code 10 on gain 2 undershot to about 30 mV against its final 51 mV
+and then recovered over about 0.4 us with a slow overshoot, so it settled in 0.744 us against
+the 0.5 us limit, and in 0.495 us at ff_hot_low. The sign-off run then showed the same at the
+fast corner (0.527 us). The mirror's larger gate area had put PD's pole close enough to make the
+loop ring after a large step; at W 10 L 8 the crossing settles in 0.278 us. A row cannot set the
+passives' corner apart from the devices', so the case is kept as the project row
+settle_low_hot_low_supply at ff_hot_low, where the same mechanism showed.
 
 **Slow tails on gain 4.** At ss_cold_high, ff_passives_high and ss_hot the last part of both steps
 has a time constant near 0.15 us instead of the 0.03 us seen elsewhere, so high-range settling
