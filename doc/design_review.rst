@@ -176,16 +176,18 @@ from its extracted layout, unless a row says schematic.
      - The loop was over-compensated
      - 78 to 89 degrees everywhere, 1.17 MHz gain-4 crossover at slow, settle_high 1.20 us
      - blocks settle_high
-     - Miller capacitor from 2 pF to 0.8 pF: 2.89 MHz gain-4 crossover at slow, 60.2 degrees at
-       the worst case (fast, gain 2, 20 pF), 16 V/us slew at slow (schematic)
-     - stability bench at every corner (crossover printed as ugf_mhz); settle bench, 0.32 us on
+     - Miller capacitor from 2 pF to about 1 pF. With the pair at L 1 um for offset that gives
+       2.1 MHz gain-4 crossover at slow, short of the plan's 2.5 MHz, which would have left under
+       55 degrees at the worst case; the worst case is 60.9 degrees (fast, gain 2, 20 pF)
+     - stability bench at every corner (crossover printed as ugf_mhz); settle bench, 0.437 us on
        gain 4 at slow
    * - 15
      - The output stage lost its gain at the top of the high range
      - Slow, step 10 to 255: rising tail 0.29 us against 0.13 us falling
      - blocks settle_high
-     - The wider loop and the faster Miller node took the rising tail to 0.032 us; the falling
-       tail (0.041 us) is now the slower one
+     - The wider loop took the rising tail at slow from 0.29 us to 0.06 us, within 2 % of the
+       falling one there. At fast the falling tail toward code 10 is now the longer (ratio 1.63),
+       so the project row stays open
      - settle bench prints both tails; project row settle_tails (at most 1.25)
    * - 16
      - The following clamps' wells sat on XP and XN
@@ -205,6 +207,7 @@ from its extracted layout, unless a row says schematic.
      - blocks function
      - The two-device clamp engages near two thresholds; OUT reaches 2.889 V at 525 uA
        (output_windows, slow, schematic), and code 255 settles at 2.602 V on gain 4 at slow
+       (ideal 2.590 V)
      - settle and transfer benches at slow (code 255 on gain 4)
    * - 19
      - The keepers' area was undercounted
@@ -217,7 +220,8 @@ from its extracted layout, unless a row says schematic.
      - The CI projection assumed 8 busy cores
      - 112 CPU minutes took 24 minutes
      - costs the CI aim
-     - Wall time per bench recorded from the whole run
+     - Wall time per bench recorded from the whole run; the two configurations run side by side
+       and the longest bench is declared first. The last whole run took 31.5 minutes
      - README table of wall time per bench
    * - 21
      - Kit-cell internal nodes of the logic pass the rating in the stress run
@@ -232,8 +236,9 @@ from its extracted layout, unless a row says schematic.
      - Margins of met rows were thin
      - function_corners 3.47 of 4 LSB and settle_low 0.44 of 0.5 us at slow
      - costs margin
-     - IDAC's copy fixed in the bias (function_corners 1.37 LSB at slow); settle_low 0.18 us at
-       slow
+     - IDAC's copy fixed in the bias (function_corners 1.67 LSB, worst at fast); settle_low
+       0.209 us. Still thin: offset at tt (22.2 of 25 mV) and the replica loops on the extracted
+       layout at fast (45.2 of 45 degrees)
      - crossings recorded in doc/crossings.md
 
 

@@ -75,36 +75,62 @@ fault in tests/faults/ draws MN2 without its deep n-well, which LVS catches.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/hensta.toml` (configuration hensta), on the
-schematic: no block is drawn yet, so nothing here is extracted. The worst corner is named; rows in
-signoff/pending are not met yet.
+Every figure below comes from one whole CI run (`make test` on a clean clone: configurations
+hensta and hensta_output), with every block as its schematic except the output stage, which is
+simulated from its extracted layout. The worst corner is named. Rows in signoff/pending are not
+met yet; a row met with less than 15 % margin is marked thin.
 
-| Row | Limit | Bench | Result (schematic) | Worst at |
+| Row | Limit | Bench | Result | Worst at |
 |---|---|---|---|---|
-| function_typical | 2 LSB | transfer | 0.83 LSB | tt |
-| function_corners | 4 LSB | transfer | 3.47 LSB (1.75 at fast) | slow |
-| settle_high | 1.0 us | settle, gain 4 | 1.20 us at slow, 0.89 us at tt, 0.57 us at fast (open) | slow |
-| settle_low | 0.5 us | settle, gain 2 | 0.44 us (0.36 us at tt) | slow |
-| settle_high_stretch | 0.6 us | settle, gain 4 | 1.20 us (stretch, not met) | slow |
-| phase_margin | 45 deg | stability, 5 and 20 pF | 78.2 deg (crossover 3.2 MHz) | fast, gain 2, 20 pF |
-| stress | 1.98 V | stress | 2.62 V (open) | slow, VDDA 3.6 V |
-| offset | +-25 mV | offset, 30 samples | -25.6 mV, mean -8.0 mV, sigma 5.9 mV (open) | tt |
-| power | 2.5 mW | power | 1.57 mW | tt, code 128, gain 4 |
-| startup | 10 us | startup, either supply first | 2.45 us | slow, VDDA first |
-| line_weights (project) | 0.5 LSB | transfer | 0.39 LSB | slow |
-| vmid_tracking (project) | 50 mV | stress | 51.1 mV (open) | slow, VDDA 3.6 V |
-| replica_phase_margin (project) | 45 deg | output_loops | 54.7 deg | fast |
-| dac_headroom (project) | 50 mV | dac_cell | 145 mV | fast |
-| logic_spice_codes (project) | 0 | logic_codes, 6734 samples | 0 | all corners |
+| function_typical | 2 LSB | transfer | 1.50 LSB | tt |
+| function_corners | 4 LSB | transfer | 1.67 LSB (1.43 to 1.67) | fast |
+| settle_high | 1.0 us | settle, gain 4 | 0.437 us (0.231 to 0.437) | slow |
+| settle_low | 0.5 us | settle, gain 2 | 0.209 us (0.205 to 0.209) | fast |
+| settle_high_stretch | 0.6 us | settle, gain 4 | 0.437 us | slow |
+| phase_margin | 45 deg | stability, 5 and 20 pF | 60.9 deg (gain-4 crossover 2.1 MHz at slow) | fast, gain 2, 20 pF |
+| stress | 1.98 V | stress | 2.46 V (open) | slow, VDDA 3.6 V |
+| offset | +-25 mV | offset, 30 samples | 22.2 mV, mean plus three sigma (thin) | tt |
+| power | 2.5 mW | power | 1.59 mW | tt, code 128, gain 4 |
+| startup | 10 us | startup, either supply first | 2.03 us | slow, VDD first |
+| line_weights (project) | 0.5 LSB | transfer | 0.19 LSB | fast |
+| offset_corners (project) | +-25 mV | offset, 30 samples | 25.8 mV (open; 19.9 mV at fast) | slow |
+| vmid_tracking (project) | 50 mV | stress | 38.5 mV | slow, VDDA 3.6 V |
+| settle_low_hot_low_supply (project) | 0.5 us | settle, gain 2 | 0.206 us | fast, 1.7 V, 3.0 V |
+| settle_tails (project) | 1.25 | settle, gain 4 | 1.63 (open) | fast |
+| dac_headroom (project) | 50 mV | dac_cell | 199 mV | slow |
+| dac_headroom_hot (project) | 50 mV | dac_cell | 235 mV | slow at 85 C |
+| logic_spice_codes (project) | 0 | logic_codes | 0 | all corners |
 | logic_spice_reset (project) | 0 | logic_codes | 0 | all corners |
+| replica_phase_margin (hensta_output) | 45 deg | output_loops, extracted | 45.2 deg (thin; 53.8 at slow) | fast |
 
-The dnl, model_agreement, logic_bench, logic_reset and flow rows are not built yet, and neither
-are the layout core, the planted faults and the make targets other than sim and test; all are
-listed in signoff/pending.
+hensta_output also passes DRC and LVS, and its planted layout fault is caught. The dnl,
+model_agreement, logic_bench, logic_reset and flow rows, the other three planted faults and the
+make targets model, linearity, datasheet and mc-sweep are not built yet; signoff/pending lists
+them. doc/crossings.md records the runs at the crossings of the specification's ranges.
 
-The whole run took 24 minutes on 8 cores. The heaviest benches are stress (six runs of about
-6 CPU minutes, 194 us of the whole circuit through every power state), logic_codes (about
-9 CPU minutes a corner), transfer (about 4) and the 30 offset samples (about 3 s each).
+## CI time
+
+The CI run above took 31.5 minutes on 8 cores, over the 30-minute aim. Both configurations run
+side by side. The table gives each bench's span from its first run's start to its last run's
+end, and the sum of its runs' durations, which were stretched by sharing the cores.
+
+| Configuration | Bench | Runs | Span, min | Sum of runs, min |
+|---|---|---|---|---|
+| hensta | stress | 6 | 14.4 | 59.6 |
+| hensta | settle | 7 | 23.6 | 30.6 |
+| hensta | transfer | 3 | 11.0 | 31.3 |
+| hensta | offset | 90 | 13.2 | 28.2 |
+| hensta | logic_codes | 3 | 9.6 | 26.9 |
+| hensta | startup | 6 | 6.2 | 18.2 |
+| hensta | stability | 12 | 3.2 | 6.1 |
+| hensta | power | 1 | 2.0 | 2.0 |
+| hensta | dac_cell | 4 | 0.2 | 0.4 |
+| hensta_output | output_loops | 3 | 14.4 | 40.5 |
+
+logic_codes started last, at 21.4 minutes, and set the end of the run; its bench now comes first
+in signoff/hensta.toml. output_loops is slow on the extraction because each point of its DC
+sweeps needs gmin stepping under the sign-off's HSPICE compatibility mode (32 s a corner outside
+it, about 7 minutes in it).
 
 ## Tools
 
