@@ -273,3 +273,35 @@ of the pfet below it (input edges 0.24 to 0.42 ns at slow, 0.17 to 0.30 ns at fa
 Adding 5 fF from each stack node to VPWR held it at 1.874 V at slow, and slowing the input edges
 to 3.5 ns brought it only to 2.07 V. The junctions that the extraction adds are far smaller than
 5 fF, so the extracted logic will not settle this case by itself.
+
+Stress row, recorded attempts
+-----------------------------
+
+Each attempt below is a whole-circuit stress run (both supply orders, IREF before VDD with VDD
+held at 1.0 V, ramps down, the 50 us hold, steps and range changes), at VDDA 3.6 V unless named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Design
+     - Figure
+     - What set it
+   * - 1
+     - first cut (schematic)
+     - 2.62 V at slow (2.16 to 2.62 V over six runs)
+     - MP2 in the hold with VDD and IREF gone (GP floating); the amplifier's VAN source and MAP
+       as VDD ramps with IREF on; the DAC cascodes as VDD comes up; MPS in steps; logic cells
+   * - 2
+     - GP pull-up for the hold, MPS floor, VAN cascode on VMID, small DAC cascodes, switched
+       output keepers and two-device clamps (schematic core)
+     - 2.16 V at slow, 2.38 V at fast
+     - at slow the logic's nor3 stack nodes; at fast MAP gate to drain as VDDA starts to fall,
+       MSCB and MC1 drain to well with VDD at 1.0 V, MSB as IREF comes up with VDD at 0
+   * - 3
+     - the above with the core drawn and extracted, the P loop's tail floor and an lvt bias
+       sense, and the amplifier's offset changes
+     - 2.46 V at slow (2.31 to 2.46 V over six runs)
+     - MP2 as the amplifier wakes up with VDD (GP falls 0.4 V in 100 ns and G2P cannot follow
+       with the few microamps the P loop sinks); the logic's nor3 stack nodes (2.16 to 2.33 V);
+       MC1 and MSCB with VDD at 1.0 V; MAP at fast
