@@ -5,9 +5,10 @@ Hensta output stage: replica loop gain from 5 uA to 600 uA
 vvss vss 0 0
 vvdda vdda vss {vdda}
 vvdd vdd vss {vdd}
-vgp gp vss dc {vdda}
-vgn gn vss dc 0
-vforce force vss dc 0
+* gate search: a slow ramp of GP from 0.1 to 1.1 ms, then of GN from 1.2 to 2.2 ms
+vgp gp vss dc {vdda} pwl(0 {vdda} 0.1m {vdda} 1.1m {vdda-1.6} 1.15m {vdda})
+vgn gn vss dc 0 pwl(0 0 1.2m 0 2.2m 1.6)
+vforce force vss dc {0.25*vdda} pwl(0 {0.25*vdda} 1.1m {0.25*vdda} 1.15m {0.75*vdda})
 
 * working copy
 xladder vdda vss vcn vmid vcp vcl hensta_ladder
@@ -44,31 +45,33 @@ op
 let vd = v(vdda)
 set vd = "$&vd"
 
-* gate search, as in the windows bench
-let out = 0.25*$vd
-alter vforce dc = $&out
-alter vgn dc = 0
-let stop = $vd - 1.6
-dc vgp $vd $&stop -0.02
+* gate search
+* A DC sweep would run the whole operating-point ladder, gmin stepping included, at every
+* point under the HSPICE compatibility mode, so the gates are ramped in time instead. At
+* 1.6 V/ms the stage's capacitances draw nanoamps against the 5 uA of the first point. The
+* dead copy's 1 F capacitors are made small for the ramp, since they would stall it.
+foreach c cdead1 cdead2 cdead3 cdead4
+  alter $c = 1f
+end
+tran 2u 2.2m 0 2u
 let side = i(vsupply) - i(vsupply)[0]
-meas dc gp5 find v(gp) when side=5u
-meas dc gp20 find v(gp) when side=20u
-meas dc gp75 find v(gp) when side=75u
-meas dc gp200 find v(gp) when side=200u
-meas dc gp600 find v(gp) when side=600u
+meas tran gp5 find v(gp) when side=5u td=0.1m
+meas tran gp20 find v(gp) when side=20u td=0.1m
+meas tran gp75 find v(gp) when side=75u td=0.1m
+meas tran gp200 find v(gp) when side=200u td=0.1m
+meas tran gp600 find v(gp) when side=600u td=0.1m
 set gplist = ( "$&gp5" "$&gp20" "$&gp75" "$&gp200" "$&gp600" )
-
-let out = 0.75*$vd
-alter vforce dc = $&out
-alter vgp dc = $vd
-dc vgn 0 1.6 0.02
-let side = i(vreturn) - i(vreturn)[0]
-meas dc gn5 find v(gn) when side=5u
-meas dc gn20 find v(gn) when side=20u
-meas dc gn75 find v(gn) when side=75u
-meas dc gn200 find v(gn) when side=200u
-meas dc gn600 find v(gn) when side=600u
+meas tran nside0 find i(vreturn) at=1.19m
+let side = i(vreturn) - nside0
+meas tran gn5 find v(gn) when side=5u td=1.2m
+meas tran gn20 find v(gn) when side=20u td=1.2m
+meas tran gn75 find v(gn) when side=75u td=1.2m
+meas tran gn200 find v(gn) when side=200u td=1.2m
+meas tran gn600 find v(gn) when side=600u td=1.2m
 set gnlist = ( "$&gn5" "$&gn20" "$&gn75" "$&gn200" "$&gn600" )
+foreach c cdead1 cdead2 cdead3 cdead4
+  alter $c = 1
+end
 set ilist = ( 5 20 75 200 600 )
 set gnq = "$&gn75"
 set gpq = $gplist[3]
