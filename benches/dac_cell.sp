@@ -45,12 +45,12 @@ foreach level 0 0.65
     let unit = 1
     while unit le 32
       set unit = $&unit
-      let drop = v(vdd) - v(xdac.t1_n{$unit}) - @m.xdac.xt1_src{$unit}.msky130_fd_pr__pfet_01v8[vdsat]
+      let drop = v(vdd) - v(xdac.t1_n) - @m.xdac.xt1_src{$unit}.msky130_fd_pr__pfet_01v8[vdsat]
       let source_margin = min(source_margin, drop)
-      let drop = v(xdac.t1_n{$unit}) - v(xdac.t1_common) - @m.xdac.xt1_cas{$unit}.msky130_fd_pr__pfet_01v8[vdsat]
-      let cascode_margin = min(cascode_margin, drop)
       let unit = unit + 1
     end
+    let drop = v(xdac.t1_n) - v(xdac.t1_common) - @m.xdac.xt1_cas.msky130_fd_pr__pfet_01v8[vdsat]
+    let cascode_margin = min(cascode_margin, drop)
     set source_margin = $&source_margin
     set cascode_margin = $&cascode_margin
     let common = v(xdac.t1_common)

@@ -9,7 +9,7 @@ vvddref vddref 0 {vdd}
 .option klu
 .control
 save v(out) v(clk) v(codeval) v(gainval) v(vddref)
-tran 2n 72.5u 0 10n
+tran 2n 72.5u 0 50n
 wrdata transfer.txt v(out) v(clk) v(codeval) v(gainval) v(vddref)
 .endc
 .end
