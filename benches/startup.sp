@@ -9,7 +9,7 @@ cload out 0 20p
 .option klu method=gear
 .control
 save v(out) v(vdd) v(vdda)
-tran 2n 40u 0 50n
+tran 2n 40u 0 20n
 wrdata startup.txt v(out) v(vdd) v(vdda)
 .endc
 .end

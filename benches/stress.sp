@@ -9,7 +9,7 @@ cload out 0 20p
 .option klu method=gear
 .control
 set filetype=binary
-tran 5n 194u 0 200n
+tran 5n 194u 0 50n
 write stress.raw
 .endc
 .end

@@ -83,8 +83,8 @@ First review
      - A pfet_01v8 steering switch, not VDAC, sets the DAC cell's common node
      - Slow, VDD 1.7 V: the common node at 1.16 to 1.36 V leaves the source and cascode too little
      - costs margin
-     - pfet_01v8_lvt steering pairs; the unit cascode's gate is at VSS, which leaves the unit
-       source 0.36 V or more at every corner
+     - pfet_01v8_lvt steering pairs; the line cascode's gate is at VSS, which leaves the unit
+       sources 0.36 V or more at every corner
      - dac_cell bench: every unit source and cascode 145 mV or more above saturation at tt,
        slow and fast (recorded run)
    * - 9
@@ -105,7 +105,8 @@ First review
      - A 16 um2 unit gives more than 1% unit sigma
      - 0.25 V overdrive: 1.17% at typical, about 1.5% at -40 C
      - costs margin on DNL
-     - Unit source of 25 um2 (W 2.5, L 10) and cascode of 24 um2
+     - Unit source of 25 um2 (W 2.5, L 10), each its own instance; one cascode a line on the
+       line's joined unit drains
      - scratch run of 224 units, 2 seeds: 0.88 to 0.93% at tt and 1.03 to 1.09% at slow; the
        dnl bench is not built yet
    * - 12
