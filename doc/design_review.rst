@@ -305,3 +305,68 @@ held at 1.0 V, ramps down, the 50 us hold, steps and range changes), at VDDA 3.6
      - MP2 as the amplifier wakes up with VDD (GP falls 0.4 V in 100 ns and G2P cannot follow
        with the few microamps the P loop sinks); the logic's nor3 stack nodes (2.16 to 2.33 V);
        MC1 and MSCB with VDD at 1.0 V; MAP at fast
+
+Replica loop phase margin, recorded attempts
+--------------------------------------------
+
+The row replica_phase_margin was met with 45.3 degrees at fast (output_loops, extracted core),
+always on the N loop at 5 uA. We hold a row closed only with 15 % to spare, which is 51.75
+degrees. At 5 uA and fast the loop's phase at its 10.35 MHz crossover splits into 88.4 degrees
+from the compensation node G2N, 28.0 from the follower MN2R into XNR and 18.4 from the OTA's
+mirror and cascode nodes (scratch AC runs on the extracted core, dead copy of the bench). MN2R
+carries 1.0 uA there and has 19.9 uS. XNR shows 28 uS and 0.32 pF with G2N held, a pole near
+14 MHz. Without its wiring XNR has 0.16 pF, and without the OUT-gated keeper XMKXNR it has
+0.18 pF: that device is on while OUT is high and hangs kxnr (0.10 pF of wiring and a 30 fF MIM)
+on XNR. The OTA's gm at DC is 44 uS, as two 2.45 uA halves in moderate inversion give. The P
+loop's replica node has no such load and keeps 64 degrees at 5 uA.
+
+Each attempt below is an output_loops run on the extracted core unless it says scratch (the same
+run's netlist, edited, N loop only); stress figures are whole-circuit stress runs at slow with
+VDDA 3.6 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Design
+     - N loop, worst phase margin
+     - Other effects
+   * - 0
+     - as landed
+     - 45.3 degrees at fast (5 uA)
+     - stress 2.4615 V (MP2); MN1 2.067 V, MP1 2.140 V
+   * - 1
+     - 0.1 to 0.8 pF from G2N to XNR, ideal (scratch, fast)
+     - 49.5, 53.4, 59.9, 61.6 and 62.9 degrees
+     - high-current crossover kept near 12.6 MHz
+   * - 2
+     - XCFN, a 24 x 10 um MIM from G2N to XNR
+     - 60.7 at fast, 62.3 at tt, 65.9 at slow
+     - MN1 2.273 V: on the range change at code 255 XNR lifts G2N and XN follows OUT to 2.27 V;
+       dropped
+   * - 3
+     - G2N capacitance doubled alone, or XMKXNR at L 4 or L 8 alone (scratch, fast)
+     - 52.1; 51.8 and 53.0 degrees
+     - too little margin to keep after extraction
+   * - 4
+     - XCGN 20 x 10 um and XMKXNR at L 8 (landed)
+     - 58.9 at fast, 60.2 at tt, 61.3 at slow, all at 5 uA; P loop 63.8 or more
+     - stress 2.4606 V (MP2 2.461 V, MN1 2.061 V); see below
+
+At fast and 5 uA the landed design crosses at 8.2 MHz with 88.2 degrees from G2N, 17.9 from the
+follower and 15.0 from the OTA, and XNR shows 31 uS and 0.25 pF near crossover. The N loop's
+crossover at 600 uA fell from 12.9 to 9.6 MHz at fast. A scratch transient of the range change
+at slow (the extracted core with the recorded GP, GN and OUT) gives XN peaks of 2.064 V before and
+2.060 V after the change. The drawn core is now 26,150 um2 (signoff's area figure), and `signoff
+run` on its configuration passes with the layout fault caught. The whole circuit settles in
+0.230 us (settle_high) and 0.205 us (settle_low) at fast and in 0.437 and 0.204 us at slow, and
+its worst phase margin at fast is 60.9 degrees (gain 2, 20 pF).
+
+Not every output-stage device kept its stress figure. MP1 and MP1R went from 2.140 and 2.123 V to
+2.155 and 2.139 V at 10.9 us, as VDDA ramps with the bias absent. The keepers then hold XP through
+the bias-sense line KR, and the wider core lengthens KR's channel tracks, which raise its
+coupling by about 4 fF. Putting back either the old capacitor or the old keeper length in the new
+extraction left 2.155 V, and a 10 x 20 um capacitor that keeps the old width gave 2.152 V (scratch
+runs of the first 12 us). Devices under the rating also rose: MN2 and MN2R from 1.638 to 1.693 V
+(gate to drain, falling step at 48 us), XMKXN and XMNFA from 1.228 to 1.389 V (161.5 us, VDDA
+ramping up with VDD present) and XMNFB from 0.816 to 0.843 V.

@@ -91,9 +91,11 @@ XMPCN nstack VMID nsource nsource sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=1 as=1.16 
 XMPCN2 G2N VCP nstack nstack sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * loop compensation
-* about 0.2 pF each: 55 degrees or more at 5 uA, crossover 16 to 24 MHz
+* about 0.2 pF, crossover near 8 MHz
 XCGP G2P VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1
-XCGN G2N VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1
+* About 0.4 pF, crossover 8 to 11 MHz. At 5 uA MN2R has only 20 uS against 0.25 pF on XNR, so
+* the N loop's second pole sits near 20 MHz there.
+XCGN G2N VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=10 m=1
 
 * keepers
 * XPR and XNR go to VMID through two devices in series: one gated by OUT, which passes only while
@@ -125,7 +127,9 @@ XMKXPRS VMID kr kxpr kxpr sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=1 as=0.12 ad=0.12
 * is short and the node carries 30 fF. Without them the charge that device releases as it turns
 * off lifted the node 0.55 V, and the OUT-gated device saw 2.38 V.
 XMKXN XNR OUT XN XN sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XMKXNR kxnr OUT XNR XNR sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* L 8: with OUT high this device is on and hangs kxnr, its MIM and about 0.1 pF of wiring on
+* XNR. The long channel keeps that load off the N loop near its crossover.
+XMKXNR kxnr OUT XNR XNR sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XMKXNRS VMID kr kxnr kxnr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XCKXNR kxnr VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
 

@@ -19,6 +19,8 @@ Each entry is a failure met while building Hensta, with its cause and the fix.
 - **XP fell 0.15 V below its window in the idle case at fast** once the always-on XP keeper was gone: the G2P limiter held G2P at VMID - 0.37 V, where MP2R out-leaked MP1R. With the limiter's gate on VCN, XP holds 1.79 V instead of 1.58 V (scratch DC run).
 - **The P loop's tail floated during the unbiased VDDA ramp.** Nothing drove ptail, so it stayed near 0.43 VDDA and put 2.06 to 2.09 V across XMPTAIL (extracted core, stress bench, VDDA 3.6 V). An nfet from VDDA gated by VCN floors the tail near VCN - Vth and is off in operation; removing it in a scratch run brought 2.27 V back.
 - **The bias-sense node KS floated at slow and cold with IREF off.** IBN rests near 0.5 V there, which leaves a pfet_01v8 off at VCP - IBN, so KS sat wherever wiring coupling put it and KR never fell. Whether the keepers engaged then depended on the layout, and XP sagged to 1.38 V. The sense pfet is lvt; the same pfet_01v8 at L 2 did not move KS.
+- **The N replica loop had 45.3 degrees at 5 uA on the extracted core at fast.** At that current MN2R carries 1 uA and has 20 uS against 0.32 pF on XNR, so the second pole sat near 14 MHz against a 10.3 MHz crossover. Of that capacitance 0.13 pF came through XMKXNR, which is on whenever OUT is high and hung kxnr's MIM and its channel wiring on XNR. XMKXNR is now L 8 and XCGN twice its old area, which gives 58.9 degrees (output_loops, fast, extracted).
+- **A feedforward capacitor across MN2R overstressed MN1.** 0.48 pF from G2N to XNR took the N loop to 60.7 degrees at fast, but when OUT rose 1.3 V on the range change at code 255, XNR lifted G2N through it and XN peaked at 2.27 V instead of 2.07 V (stress bench, slow, VDDA 3.6 V). It was dropped.
 
 ## DAC
 
