@@ -188,7 +188,10 @@ from its extracted layout, unless a row says schematic.
      - blocks settle_high
      - The wider loop took the rising tail at slow from 0.29 us to 0.06 us, within 2 % of the
        falling one there. At fast the falling tail toward code 10 is now the longer (ratio 1.63),
-       so the project row stays open
+       so the project row stays open. The same loss of gain sets it at the other end of the range:
+       at code 10 on gain 4 (OUT near 0.1 V) MN1 and MN2 share 0.1 V and sit in triode, and the
+       loop gain at fast falls to 43.5 dB with a 2.57 MHz crossover, against 62.8 dB and 3.30 MHz
+       at code 255 (scratch stability runs at those codes, extracted core)
      - settle bench prints both tails; project row settle_tails (at most 1.25)
    * - 16
      - The following clamps' wells sat on XP and XN
