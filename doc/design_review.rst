@@ -305,3 +305,104 @@ held at 1.0 V, ramps down, the 50 us hold, steps and range changes), at VDDA 3.6
      - MP2 as the amplifier wakes up with VDD (GP falls 0.4 V in 100 ns and G2P cannot follow
        with the few microamps the P loop sinks); the logic's nor3 stack nodes (2.16 to 2.33 V);
        MC1 and MSCB with VDD at 1.0 V; MAP at fast
+
+Offset margin, recorded attempts
+--------------------------------
+
+The offset row (30 fixed-seed samples at tt) and the project's offset_corners row (the same
+samples at slow and fast) count as closed only at 15 % margin, so we aim for 21.25 mV or less at
+every corner. The first cut's input-referred sigma was about 2.1 mV against the 1.35 mV planned.
+
+We split it by device before changing anything. A scratch copy of the amplifier with 1 mV in
+series with each gate gave the shift at the input (code 16, slow, no mismatch), and 60 copies of
+each device at its own operating point gave the sigma of its gate voltage under the kit's
+mismatch models (slow). Each row below is the pair of devices together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Gate sigma
+     - Shift at the input, 16 kOhm
+     - Sigma at the input, 16 kOhm
+     - Shift at the input, 8 kOhm
+     - Sigma at the input, 8 kOhm
+   * - pair M1, M2
+     - 0.49 mV
+     - 1.00
+     - 0.69 mV
+     - 1.00
+     - 0.69 mV
+   * - tails MT1, MT2
+     - 0.20 mV
+     - 1.60
+     - 0.45 mV
+     - 0.84
+     - 0.24 mV
+   * - fold sinks MF1, MF2
+     - 0.107 mV
+     - 6.72
+     - 1.02 mV
+     - 4.43
+     - 0.67 mV
+   * - fold cascodes MC1, MC2
+     - 1.16 mV
+     - 0.28
+     - 0.46 mV
+     - 0.19
+     - 0.31 mV
+   * - summing mirror MPD, MPO
+     - 0.52 mV
+     - 1.25
+     - 0.92 mV
+     - 0.82
+     - 0.60 mV
+   * - total
+     -
+     -
+     - 1.67 mV (6.7 mV at OUT)
+     -
+     - 1.20 mV (4.8 mV at OUT)
+
+The fold nodes sit at 0.13 V at slow with the sinks 37 mV above their saturation voltage, and
+the summing mirror's drain has about 0.15 V to spare above its cascode at VDDA 3.0 V, so neither
+had room for a degeneration resistor. The lever left was the pair's own degeneration. Every term
+but the pair's is referred through the pair's effective gm, and the tails' through half the
+degeneration resistor, so halving it cuts them by about 1.5 and 2. The Miller capacitor grows
+with the gm to hold the crossover, and the slew rate falls from about 16 to 12 V/us at slow.
+Settling had room for that. The fixed draws give about 1.25 times the estimate in both designs
+(8.34 against 6.7 mV, 5.91 against 4.8 mV).
+
+Figures are from `signoff sim` runs with hensta_output simulated from its extracted layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Design
+     - Offset, mean plus three sigma
+     - Other rows
+   * - 1
+     - first cut: degeneration about 16 kOhm, Miller capacitor about 1 pF
+     - 25.8 mV at slow (mean 0.75 mV, sigma 8.34 mV), rerun here
+     - settle_high 0.437 us at slow, phase margin 60.9 degrees at fast (gain 2, 20 pF), from
+       the last whole run
+   * - 2
+     - degeneration about 8 kOhm, Miller capacitor about 1.5 pF
+     - 18.2 mV at slow (sigma 5.92 mV)
+     - settle_high 0.912 us at slow, below the 1 us limit but far outside the 15 % margin. A
+       scratch settle run with internal nodes saved showed the fold sinks kicking IREF (see
+       the design failures), which attempt 1 also had, 1.1 mV inside the band
+   * - 3
+     - attempt 2 with the fold sinks' gates behind a 200 kOhm filter from VBN
+     - 18.1 mV at slow (mean 0.41 mV, sigma 5.91 mV), 16.0 mV at tt (sigma 5.25 mV),
+       14.6 mV at fast (sigma 4.82 mV)
+     - settle_high 0.489 us at slow and 0.279 us at fast; settle_low 0.241 us at slow and
+       0.190 us at fast; settle_low_hot_low_supply 0.193 us (fast, VDD 1.7 V, VDDA 3.0 V); settle_tails 1.035 at slow and
+       1.141 at fast; phase margin 64.4 degrees at fast (gain 2, 20 pF), 76.1 degrees at slow,
+       gain-4 crossover 2.39 MHz at slow; function_corners 1.43 LSB at slow; dac_headroom
+       199 mV at slow; startup 2.34 us at tt. Stress at slow, VDDA 3.6 V: 2.466 V on MP2
+       against 2.462 V in a rerun of attempt 1, with MC1 and MSCB unchanged at 2.060 and
+       2.052 V. Amplifier devices further below the rating rise by up to 60 mV, because IREF
+       now comes up faster with VDD down (MSC 1.609 to 1.665 V) and the fold sinks' gates lag
+       it when VDD wakes the amplifier (MPD 1.652 to 1.689 V)

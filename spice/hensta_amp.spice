@@ -14,20 +14,21 @@ XM2 F2 INP S2 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 m=24 mult=24 as=5.8 ad=5.
 XMT1 S1 VBT VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 m=6 mult=6 as=5.8 ad=5.8 ps=40.58 pd=40.58
 XMT2 S2 VBT VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 m=6 mult=6 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
-* source degeneration, about 16 kOhm
-* Cuts the pair's weak-inversion gm to about 90 uS, so the 24 uA tail still slews the Miller
-* capacitor at 16 V/us at slow with a gain-bandwidth of 11 MHz.
-XRD1 S1 SM VSS sky130_fd_pr__res_high_po w=1 l=24
-XRD2 SM S2 VSS sky130_fd_pr__res_high_po w=1 l=24
+* source degeneration, about 8 kOhm
+* Cuts the pair's gm to about 110 uS at slow, so the 24 uA tail slews the Miller capacitor at
+* 12 V/us. At 16 kOhm (90 uS, 16 V/us) every sink, mirror and cascode term of the offset was
+* half as large again, and the tails' twice as large.
+XRD1 S1 SM VSS sky130_fd_pr__res_high_po w=1 l=12
+XRD2 SM S2 VSS sky130_fd_pr__res_high_po w=1 l=12
 
 * fold sinks, 30 uA each from VBN (10 uA on W 40 L 8 in hensta_bias)
 * 1.25 times the whole tail, so that neither fold node starves in a full-scale step. W/L of 15
 * keeps them saturated with the fold nodes near 0.2 V, where the pair still has 0.1 V at 0 V input
-* and the fast corner. Their Vth reaches the input about 6.7 times over at slow, the largest
+* and the fast corner. Their Vth reaches the input about 4.4 times over at slow, the largest
 * factor in the block. At four times this area they stretched the gain-4 settling at slow
-* from 0.55 to 1.6 us, with a long tail.
-XMF1 F1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=8 m=8 mult=8 as=4.35 ad=4.35 ps=30.58 pd=30.58
-XMF2 F2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=8 m=8 mult=8 as=4.35 ad=4.35 ps=30.58 pd=30.58
+* from 0.55 to 1.6 us, with a long tail. Their gates sit behind XRF, not on VBN itself.
+XMF1 F1 VBF VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=8 m=8 mult=8 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XMF2 F2 VBF VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=8 m=8 mult=8 as=4.35 ad=4.35 ps=30.58 pd=30.58
 
 * fold cascodes
 * Kept small on purpose. At four times the area they sit lower on the fold nodes, and the nominal
@@ -139,10 +140,15 @@ XMCLN VSS KN GN GN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58
 XCKN  KN VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * cascoded Miller capacitor, OUT to the fold node under MC2
-* About 1 pF: 2.1 MHz gain-4 crossover at slow and 56.6 degrees on gain 2 with 20 pF at fast,
-* the worst case. The pair's L of 1 um (for offset) costs about 5 degrees against L 0.5, so the
-* plan's 2.5 MHz at slow would leave under 55 degrees (20 x 20 gave 2.46 MHz and 52.7 degrees).
-XCC OUT F2 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* About 1.5 pF, scaled with the pair's gm: 2.4 MHz gain-4 crossover at slow and 64 degrees on
+* gain 2 with 20 pF at fast, the worst case.
+XCC OUT F2 sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+
+* fold-sink gate filter, about 200 kOhm
+* The fold nodes rise together by about 25 mV while the loop slews, and the sinks, near the
+* triode edge, coupled that into IREF and on through IDAC into VDAC. Behind this resistor the
+* kick stays on the sinks' own gates, where the fold takes it as common mode.
+XRF VBN VBF VSS sky130_fd_pr__res_high_po w=0.35 l=200
 
 * wire load, estimated
 CW1 GP VSS 20f
