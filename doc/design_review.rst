@@ -394,7 +394,7 @@ Figures are from `signoff sim` runs with hensta_output simulated from its extrac
        scratch settle run with internal nodes saved showed the fold sinks kicking IREF (see
        the design failures), which attempt 1 also had, 1.1 mV inside the band
    * - 3
-     - attempt 2 with the fold sinks' gates behind a 200 kOhm filter from VBN
+     - attempt 2 with the fold sinks' gates behind a 200 kOhm resistor from VBN
      - 18.1 mV at slow (mean 0.41 mV, sigma 5.91 mV), 16.0 mV at tt (sigma 5.25 mV),
        14.6 mV at fast (sigma 4.82 mV)
      - settle_high 0.489 us at slow and 0.279 us at fast; settle_low 0.241 us at slow and
@@ -403,6 +403,22 @@ Figures are from `signoff sim` runs with hensta_output simulated from its extrac
        gain-4 crossover 2.39 MHz at slow; function_corners 1.43 LSB at slow; dac_headroom
        199 mV at slow; startup 2.34 us at tt. Stress at slow, VDDA 3.6 V: 2.466 V on MP2
        against 2.462 V in a rerun of attempt 1, with MC1 and MSCB unchanged at 2.060 and
-       2.052 V. Amplifier devices further below the rating rise by up to 60 mV, because IREF
-       now comes up faster with VDD down (MSC 1.609 to 1.665 V) and the fold sinks' gates lag
-       it when VDD wakes the amplifier (MPD 1.652 to 1.689 V)
+       2.052 V. Amplifier devices further below the rating rise by up to 62 mV, because IREF
+       now comes up faster with VDD down (MSC 1.609 to 1.665 V) and the fold sinks' gates sit
+       26 mV above IREF as VDD wakes the amplifier (MPD 1.652 to 1.689 V). Start-up at slow
+       with VDDA first 2.85 us
+   * - 4
+     - attempt 3 with a 50 kOhm resistor, so that the sinks follow IREF within about 0.6 us
+     - 18.1 mV at slow, the same samples as attempt 3 (the resistor carries no current at
+       rest, so tt and fast were not rerun)
+     - settle_high 0.465 us at slow and 0.271 us at fast; settle_low 0.234 us at slow and
+       0.192 us at fast; settle_low_hot_low_supply 0.194 us; settle_tails 1.197 at slow and
+       1.269 at fast; startup 1.99 us at slow (1.98 us with VDDA first). Stress at slow, VDDA
+       3.6 V: 2.474 V on MP2, 12 mV above attempt 1, with MC1 and MSCB unchanged and MPD back
+       at 1.651 V. The devices that IREF's faster rise with VDD down sets rise by up to 81 mV
+       (MPUN 1.477 to 1.558 V, MSC 1.609 to 1.676 V), all below 1.7 V. Stability, transfer
+       and dac_cell were not rerun, since the resistor moves no operating point
+
+Attempt 4 is the design. The offset meets the 15 % margin at every corner. What it costs is in
+the stress run: none of the amplifier's devices over the rating moved, but several below it did,
+and the row's worst figure rose by 12 mV.
