@@ -491,3 +491,119 @@ Figures are from `signoff sim` runs with hensta_output simulated from its extrac
 Attempt 4 is the design. The offset meets the 15 % margin at every corner. What it costs is in
 the stress run: none of the amplifier's devices over the rating moved, but several below it did,
 and the row's worst figure rose by 12 mV.
+
+Stress row, power-state attempts on the analog devices
+------------------------------------------------------
+
+This is the fourth attempt on the row. Its steps aim at the analog devices alone; the logic's nor3 stack nodes are left to the
+drawn logic. Each figure comes from the stress bench with the extracted output stage at slow and
+VDDA 3.6 V unless named. A short run stops at 34 us, after the VDDA ramp, IREF's arrival, the
+1.0 V hold of VDD and the wake-up. The baseline whole run had these analog devices over 1.98 V:
+MP2 2.46 V at the wake-up (27.1 us), MP1 2.14 V at the end of the VDDA ramp with IREF off
+(10.8 us), MN1 2.07 V at the gain change to 4 at code 255 (54.1 us), MC1 and MSCB 2.06 V with
+VDD at 1.0 V, and MP2 2.10 V as VDDA ramps with VDD up at code 255 (161 us).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Run
+     - Figure
+     - Kept
+   * - 1 pF from VAP to VDDA, to slow the class-AB wake-up
+     - short
+     - MP2 2.54 V, MAP 2.38 V: GP still fell through MAN and MANC
+     - no
+   * - P loop tail at four and eight times 5 uA
+     - short; replica loops at fast
+     - MP2 2.06 and 2.00 V; the P loop at 5 uA fell from 63.8 to 45.8 degrees (four times)
+     - no
+   * - PD held near conduction by a keeper while VDD is down
+     - short
+     - MP2 2.30 V, MAP 2.35 V from the keeper's current copied into GP
+     - no
+   * - Standing current of 5 uA into XP and 1.25 uA into XPR
+     - short
+     - wake-up under 1.9 V; XP 2.40 V as IREF arrives
+     - no
+   * - Standing current of 0.5 and 0.13 uA
+     - short
+     - wake-up 1.86 V (XP); 1.99 V as IREF arrives; MP1 2.07 V in the VDDA ramp
+     - yes
+   * - Gate filter on the standing current, lvt pull-down for KR
+     - short
+     - IREF arrival 1.86 V, VDDA ramp case gone; MC1 2.06 V left
+     - yes
+   * - A VMID-gated cascode under each VCN-gated one in the amplifier
+     - short
+     - 1.87 V over every analog device up to 34 us
+     - yes
+   * - The above, whole run
+     - whole
+     - 2.16 V (logic); analog: MP2 2.08 V at 161 us, MN1 2.06 V at 54.1 us
+     - yes
+   * - lvt P loop pair and lvt XMNCP, so the loop runs from a VDDA of about 2 V
+     - whole
+     - MP2 1.97 V at 161 us; MN1 2.06 V at 54.1 us left
+     - yes
+   * - N loop tail at four times 5 uA
+     - to 56 us
+     - MN1 gone at 54.1 us but 2.03 V at 36.2 us, and XMPCN2 2.03 V: the stronger loop drives G2N
+       higher while OUT rises to VMID
+     - no
+   * - The above (without the N tail) at fast, VDDA 3.6 V
+     - whole, fast
+     - MAP 2.39 V (VDD down, IREF on), MSB 2.23 V (IREF arriving), MKA 2.02 V (end of the last
+       VDDA ramp); at tt: MAP 2.13 V, MSB 1.98 V
+     - yes
+   * - MAPC's gate on VMID while VDD is down, NSB floor
+     - whole, fast
+     - MAP and MSB under 1.88 V; MKA 2.02 V left
+     - yes
+
+With every change marked kept, the six whole runs gave the figures below (stress bench,
+extracted output stage). The row's figure is still set by the logic's nor3 stack nodes in
+every run but slow at VDDA 3.0 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, VDDA
+     - Row figure
+     - Largest analog device
+   * - slow, 3.6 V
+     - 2.16 V (logic)
+     - MN1 2.06 V at the gain change to 4 at code 255 (54.1 us); MP2 1.97 V as VDDA ramps with
+       VDD up (160.5 us); MP2 1.89 V at the wake-up
+   * - tt, 3.6 V
+     - 2.33 V (logic)
+     - MKA 1.96 V at the end of the last VDDA ramp
+   * - fast, 3.6 V
+     - 2.31 V (logic)
+     - MKA 2.02 V at the end of the last VDDA ramp
+   * - slow, 3.0 V
+     - 2.22 V (MP2)
+     - MP2 2.22 V in the hold with VDD and IREF gone (99.5 us)
+   * - fast, 3.0 V
+     - 2.31 V (logic)
+     - MKA 2.01 V at the end of the last VDDA ramp
+   * - tt, 3.0 V
+     - 2.33 V (logic)
+     - MKA 1.96 V at the end of the last VDDA ramp
+
+The wake-up case (cause 1 of attempt 3), MC1 and MSCB with VDD at 1.0 V (cause 2) and MAP
+(cause 3) were gone at every corner run. Three analog cases remained over 1.98 V. The standing
+current kept flowing in the hold at slow on VDDA 3.0 V (see the failure log), which was new with
+that change. MN1 at the gain change comes from the N loop leaving saturation as OUT rises through
+VMID, with G2N parked up to 1.45 V above OUT; a stronger N loop only drove G2N higher. MKA's
+gate sits at VDD while NA and GP are coupled 0.12 V below VSS at the end of the last VDDA ramp.
+The replica loops' phase margin at fast was 46.9 degrees (45.3 before), with the P loop's unity
+gain at 5 uA down from 8.0 to 5.7 MHz, and the drawn core's area figure grew to 40,620 um2; the
+filter's 1000 um resistor and 1.25 pF capacitor are most of that.
+
+The design takes every change of this attempt except the standing current and its filter: the
+second cascodes under MCH1 and MSCC, MAPC's gate on VMID while VDD is down, the NSB floor, the
+lvt KR pull-down and the lvt P loop pair with XMNCP. Without the standing current the wake-up
+case (MP2 near 2.46 V at slow, VDDA 3.6 V) is open again, and the hold case at slow on VDDA
+3.0 V does not arise. The standing current cost more than it gave: a new case over the rating
+and a drawn core a half larger, against an IP budget of 0.06 mm2.

@@ -36,10 +36,13 @@ XMF2 F2 VBF VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=8 m=8 mult=8 as=4.35 ad=4.35 
 XMC1 C1 VBNC F1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=2 mult=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
 XMC2 GN VBNC F2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=2 mult=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
-* deep n-well cascode up to the VDDA mirror
-* Gate at VCN: with VDD down the mirror carries nothing and PD idles at VDDA, so C1 must idle
-* near VCN - Vth for this device to stay under 1.88 V. In operation MC1 still keeps under 1.7 V.
-XMCH1 PD VCN C1 C1 sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=2 mult=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+* deep n-well cascodes up to the VDDA mirror
+* Two in series. With VDD down the mirror carries nothing and PD idles at VDDA, so the upper one
+* (gate VCN) takes that drop. Alone it left C1 only 0.15 to 0.3 V under VCN at leakage current,
+* and MC1 saw 2.06 V (slow) to 2.19 V (tt) from drain to well with VDD held at 1.0 V. The lower
+* one (gate VMID) keeps C1 under VMID.
+XMCH1  PD  VCN  CH1 CH1 sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=2 mult=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMCH1B CH1 VMID C1  C1  sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=2 mult=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * summing mirror on VDDA, 18 uA
 * Keep PD's capacitance small: at W 20 L 12 its pole made the loop ring after large steps, and
@@ -53,16 +56,23 @@ XMPO GP PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=8 m=2 mult=2 as=2.9 ad=2.9 p
 * MANC (gate VCN) hold the middle nodes NA and NB near 1.2 V, so no device of the pair
 * sees GP - GN, which reaches 2 V at the fast corner.
 XMAP  NA VAP GP GP sky130_fd_pr__pfet_01v8_lvt w=9 l=0.5 as=2.61 ad=2.61 ps=18.58 pd=18.58
-XMAPC GN VCL NA NA sky130_fd_pr__pfet_01v8_lvt w=9 l=0.5 as=2.61 ad=2.61 ps=18.58 pd=18.58
+XMAPC GN VCLA NA NA sky130_fd_pr__pfet_01v8_lvt w=9 l=0.5 as=2.61 ad=2.61 ps=18.58 pd=18.58
 XMAN  NB VAN GN GN sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 as=1.31 ad=1.31 ps=9.58 pd=9.58
 XMANC GP VCN NB NB sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 as=1.31 ad=1.31 ps=9.58 pd=9.58
+
+* MAPC's gate: VCL with VDD up, VMID with VDD down
+* With VDD down GN is held near VSS, so MAPC on VCL held NA near VCL + Vth (0.84 V at fast) while
+* GP sat one threshold below VDDA, and MAP saw 2.39 V with IREF on and 2.38 V in the hold. On VMID,
+* MAPC lets NA rise to its keeper's level. The pfet is off with VDD up, as MKA is.
+XMCLS VCLA VDD VCL  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMCLK VCLA VDD VMID VMID sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * middle-node keepers, about 2 MOhm to VMID, only while VDD is down
 * NA and NB float while VDD is down and the pair is off; the ramps left NA near 0.5 V with GP at
 * VDDA. A plain resistor to VMID put 0.19 uA into GN's side in operation, -8.7 mV at OUT, so each
 * string ends in an lvt pfet gated by VDD. With VDD up its source-gate voltage is VMID - VDD, at
-* most 0.1 V, and it is off. It must still conduct with VDD held at 1.0 V, because MAPC then
-* pulls NA down to VCL + Vth and only the keeper's current holds NA high enough for MAP.
+* most 0.1 V, and it is off. It must still conduct with VDD held at 1.0 V, because only the
+* keeper's current holds NA high enough for MAP then.
 XRKA1 NA  KA1  VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 XRKA2 KA1 KA2  VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 XMKA  KA2 VDD VMID VMID sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
@@ -78,8 +88,8 @@ XMPA IBA IBA VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 p
 * IREF flows and VDD is still low. Off a VBNC-cascoded sink it pulled GP to VDDA in that state,
 * with NA near 1.1 V, and MAP reached 2.5 V. MPUS holds GPU at VDDA in operation, so MPU is
 * off. Once IREF is gone the resistor takes GPU to VMID and MPU lifts GP to one nfet threshold
-* below VDDA. That leaves MP1 only leakage in the hold, and keeps MAP within 1.88 V, because MAPC
-* holds NA near VCL + Vth while the bias is off. Pulled to VDDA itself, GP put MAP at 2.4 V.
+* below VDDA. That leaves MP1 only leakage in the hold. Pulled to VDDA itself, GP put MAP at
+* 2.4 V.
 XMPUN  NPU3 VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=8 m=2 mult=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMPUC  NPU2 VBN  NPU3 VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * deep n-well cascode from VMID. The second diode keeps it within 1.8 V while the sink is off,
@@ -112,16 +122,21 @@ XMSB  NSB IBA VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.5 l=2 as=0.73 ad=0.73 ps=5.5
 * lvt cascode from VMID: with IBA off its source still sits above VMID, so MSB keeps under
 * 1.8 V while VAN is low. From VCP it let NSB fall to 1.4 V and MSB reached 2.2 V.
 XMSBC VAN VMID NSB NSB sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* NSB floor, deep n-well, off in operation. With IBA off NSB floats between two off devices, and
+* at fast and 85 C leakage took it to 1.37 V, 2.23 V under VDDA. It now stops near VCN - Vth.
+XMSBF VDDA VCN NSB NSB sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMANQ VAN VAN VQN VQN sky130_fd_pr__nfet_01v8 w=3.125 l=0.5 as=0.91 ad=0.91 ps=6.83 pd=6.83
 XMNQ  VQN VQN VSS VSS sky130_fd_pr__nfet_01v8 w=3.333 l=0.5 as=0.97 ad=0.97 ps=7.25 pd=7.25
 
 * GP clamp: MP1 held near 1 mA
 * MPS is MP1 at 1/100 scale against a 10 uA sink, so KP swings hard when MP1 passes 1 mA and MCLP
 * lifts GP only then; a plain diode clamp loaded GP well inside the normal range. The sink's
-* cascode has its gate at VCN to keep KP within 1.8 V of VDDA. With VDD down the sink stops,
+* upper cascode has its gate at VCN to keep KP within 1.8 V of VDDA, and the lower one (gate
+* VMID) keeps NSC under VMID for MSCB, as MCH1B does for MC1. With VDD down the sink stops,
 * KP rises whenever MPS conducts, and MCLP holds GP near VDDA - 0.7 V.
-XMPS  KP GP VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.96 l=0.5 as=0.28 ad=0.28 ps=2.5 pd=2.5
-XMSCC KP VCN NSC NSC sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMPS   KP   GP   VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.96 l=0.5 as=0.28 ad=0.28 ps=2.5 pd=2.5
+XMSCC  KP   VCN  NSCH NSCH sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMSCCB NSCH VMID NSC  NSC  sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMSCB NSC VBNC NSC2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMSC  NSC2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=8 m=4 mult=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
 XMCLP VDDA KP GP GP sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58

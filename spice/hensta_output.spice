@@ -36,18 +36,22 @@ XMNFA XN OUT fn fn sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=1 as=1.16 ad=1.16 ps=
 XMNFB fn fn G2N G2N sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * P loop: holds XPR at VMID through G2P
-* W/L 4 at 5 uA: the tail keeps 0.36 V at slow
+* W/L 4 at 5 uA
 XMPBIAS IBP IBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 m=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 * matches XMPBIAS, 5 uA tail
 XMPTAIL ptail IBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 m=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+
 * Tail floor, deep n-well, off in operation. With the loop unbiased during the VDDA ramp, the tail
 * only followed its capacitance and stayed near 0.43 VDDA, 2.06 V below VDDA at slow. It now stops
 * near VCN - Vth.
 XMNTF VDDA VCN ptail ptail sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* W/L 12: near weak inversion at 2.5 uA, so the tail keeps its headroom at slow
-XMPA pout XPR ptail ptail sky130_fd_pr__pfet_01v8 w=6 l=0.5 m=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+* W/L 12, weak inversion at 2.5 uA. The pair is lvt so that the loop already runs as VDDA ramps
+* through 2 V with VDD up. A pfet_01v8 pair left the tail without headroom until VDDA reached
+* about 2.5 V at slow, while the amplifier held MP1 on at code 255, so XP followed VDDA with
+* OUT at 0 and MP2 saw 2.10 V.
+XMPA pout XPR ptail ptail sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 m=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
 * matches XMPA
-XMPB pref VMID ptail ptail sky130_fd_pr__pfet_01v8 w=6 l=0.5 m=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMPB pref VMID ptail ptail sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 m=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
 * lvt keeps its source low enough that it stays under 1.7 V with G2P at its lowest
 XMPCA plimit VCP pout pout sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * matches XMPCA
@@ -61,8 +65,8 @@ XMNLIM plimit VCN G2P G2P sky130_fd_pr__nfet_01v8_lvt w=5 l=0.25 m=4 mult=4 as=1
 XMNM1 pmirror pmirror VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * matches XMNM1
 XMNM2 psink pmirror VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* deep n-well, takes G2P up to VDDA - 0.8 V off the mirror
-XMNCP G2P VMID psink psink sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* deep n-well, takes G2P up to VDDA - 0.8 V off the mirror; lvt for the same low-VDDA reason
+XMNCP G2P VMID psink psink sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * N loop: holds XNR at VMID through G2N
 * W/L 2 at 5 uA
@@ -112,7 +116,10 @@ XMKSN ks IBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=1 as=0.29 ad=0.29 ps=2.58
 XMKSP ks IBN VCP VCP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 m=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 * L 2 on the pfet, which sees VMID - VCP when off
 XMKRP kr ks VMID VMID sky130_fd_pr__pfet_01v8 w=0.42 l=2 m=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XMKRN kr ks VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* lvt: at slow and -40 C with IREF off KS reaches only about 0.66 V, which left an nfet_01v8 here
+* nearly off and KR near 0.76 V, so the XP keepers were too weak for the VDDA ramp and MP1 saw
+* 2.14 V as XP lagged VMID
+XMKRN kr ks VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 m=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * XP to XPR and XPR to VMID
 * XP's link to XPR holds it at leakage level, where the replica ratio no longer does. L 4 keeps

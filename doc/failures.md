@@ -21,6 +21,11 @@ Each entry is a failure met while building Hensta, with its cause and the fix.
 - **The bias-sense node KS floated at slow and cold with IREF off.** IBN rests near 0.5 V there, which leaves a pfet_01v8 off at VCP - IBN, so KS sat wherever wiring coupling put it and KR never fell. Whether the keepers engaged then depended on the layout, and XP sagged to 1.38 V. The sense pfet is lvt; the same pfet_01v8 at L 2 did not move KS.
 - **The N replica loop had 45.3 degrees at 5 uA on the extracted core at fast.** At that current MN2R carries 1 uA and has 20 uS against 0.32 pF on XNR, so the second pole sat near 14 MHz against a 10.3 MHz crossover. Of that capacitance 0.13 pF came through XMKXNR, which is on whenever OUT is high and hung kxnr's MIM and its channel wiring on XNR. XMKXNR is now L 8 and XCGN twice its old area, which gives 58.9 degrees (output_loops, fast, extracted).
 - **A feedforward capacitor across MN2R overstressed MN1.** 0.48 pF from G2N to XNR took the N loop to 60.7 degrees at fast, but when OUT rose 1.3 V on the range change at code 255, XNR lifted G2N through it and XN peaked at 2.27 V instead of 2.07 V (stress bench, slow, VDDA 3.6 V). It was dropped.
+- **G2P was parked 0.9 V above its working level when the amplifier woke up.** With MP1 off the P loop drives G2P to its limiter (VMID - 0.14 V at slow). As VDD came up past 1.1 V the class-AB branch pulled GP down 0.4 V in about 100 ns, and the loop, with 5 uA and a small error signal, moved G2P down too late: XP reached 2.46 V with OUT at 0 (stress bench, slow, VDDA 3.6 V, extracted core). Four and eight times the tail current gave 2.06 and 2.00 V in scratch runs, but four times cost the P loop 18 degrees at 5 uA. A standing current of about 0.13 uA into XPR, and four times that into XP, kept MP2 at its conduction edge, so G2P rested about 0.1 V above its working level and XP peaked at 1.86 V. It was not kept (see the next two entries), so this case is still open.
+- **The standing current came up faster than the P loop.** Switched on with the tail as IREF arrived, it lifted XP to 1.99 V before the loop had pulled G2P down. A 0.9 MOhm and 1.25 pF filter on its gates let it follow about 1 us later, and the same moment gave 1.86 V. The filter alone made the drawn core about 14,000 um2 larger.
+- **KR stayed at 0.76 V at slow and -40 C with IREF off**, because KS reaches only about 0.66 V there and the KR inverter's nfet_01v8 pull-down was nearly off. The keepers then passed too little current for the VDDA ramp, XP lagged VMID by 0.36 V, and MP1 saw 2.14 V. An lvt pull-down takes KR to VSS.
+- **The standing current outlives IREF at slow, VDDA 3.0 V.** In the hold with VDD and IREF gone, IBP rests only about 1 V under VDDA at -40 C, so the standing sources still pass a little current. KR then takes about 30 us to fall, the keepers stay off, and XP charges until MP2 carries that current with G2P near VMID: 2.22 V across MP2 at 99.5 us (stress bench, slow, VDDA 3.0 V); a scratch run without the standing sources gives 1.73 V there. The standing sources came out again: they would need a switch that opens with IREF itself, not with the slow bias sense, and a filter small enough for the area budget.
+- **The P loop died below a VDDA of about 2.5 V at slow.** In the VDD-first order at code 255 the amplifier held MP1 on while VDDA ramped, the pfet_01v8 pair left its tail no headroom, and XP followed VDDA with OUT at 0: 2.10 V across MP2 at 161 us. An lvt pair and an lvt sink cascode (XMNCP) let the loop take over near 2 V, which leaves 1.97 V at slow.
 
 ## DAC
 
@@ -57,6 +62,10 @@ Each entry is a failure met while building Hensta, with its cause and the fix.
 - **The summing-mirror cascode saw VDDA - 1.6 V with VDD down.** With no current the mirror diode idles at VDDA, and the deep n-well cascode under it (gate VMID) had its source near 1.3 V: 2.26 V at tt, VDDA 3.6 V, as VDD came up. Its gate moved to VCN.
 - **The output stage's P loop woke up after MP1.** With IBP cascoded from VBNC, the P loop was unbiased until VDD came up, while the amplifier turned MP1 on at the same moment; XP jumped to 3.05 V with OUT at 0 (3.04 V across MP2). IBP's cascode is an lvt device gated by IREF, so the loop is biased whenever IREF flows.
 - **The class-AB middle nodes floated.** With the pair off during the ramps, NA was left near 0.5 V with GP at VDDA (2.4 V across MAP). 4 MOhm keepers tie NA and NB to VMID.
+- **The fold cascode and the GP clamp's sink cascode passed their rating with VDD held at 1.0 V.** A deep n-well cascode gated by VCN, carrying only leakage, leaves its source 0.15 to 0.3 V under VCN, so the plain nfet under it (MC1, MSCB) saw 2.06 V (slow) to 2.19 V (tt) from drain to well at VDDA 3.6 V. A second deep n-well cascode gated by VMID under each one keeps that node below VMID: MC1 now sees 1.51 V and MSCB 1.61 V (stress bench, slow, VDDA 3.6 V).
+- **MAP passed its rating whenever VDD was down.** GN is held near VSS then, so MAPC (gate VCL) held NA near VCL + Vth, 0.84 V at fast, while GP sat a threshold below VDDA: 2.39 V with IREF on and 2.38 V in the hold at fast. MAPC's gate now moves to VMID while VDD is down, through an nfet switch to VCL and an lvt pfet to VMID, both gated by VDD.
+- **NSB floated down with IBA off at fast and 85 C**, to 1.37 V, and MSB saw 2.23 V as IREF came up with VDD at 0. A deep n-well nfet from VDDA gated by VCN floors it, as the P loop's tail is floored.
+- **A filter on VAP to slow the wake-up made MAP worse.** With 1 pF from VAP to VDDA, GP still fell through MAN and MANC, and MAP saw 2.38 V while MP2 reached 2.54 V. A keeper that pre-biased PD helped MP2 (2.30 V) but its current, copied into GP, gave MAP 2.35 V. Both were dropped.
 
 - **Fold nodes never saw the pair.** The first operating point showed both pair sources at VDD. The pair drains had been named apart from the fold nodes, so nothing connected them. Fixed in the netlist.
 - **Well diodes leaked microamps.** The deep n-well junction diodes (parasitic pw2dn model) added with an area in um2 leaked 2.8 uA into the cascode node under the summing mirror at tt, which showed as a 56 mV input error. Under this kit's scale the model reads the area in m2. The diodes came out of the schematics; extraction will add the real junctions.
