@@ -177,10 +177,11 @@ from its extracted layout, unless a row says schematic.
      - The loop was over-compensated
      - 78 to 89 degrees everywhere, 1.17 MHz gain-4 crossover at slow, settle_high 1.20 us
      - blocks settle_high
-     - Miller capacitor from 2 pF to about 1 pF. With the pair at L 1 um for offset that gives
-       2.1 MHz gain-4 crossover at slow, short of the plan's 2.5 MHz, which would have left under
-       55 degrees at the worst case; the worst case is 60.9 degrees (fast, gain 2, 20 pF)
-     - stability bench at every corner (crossover printed as ugf_mhz); settle bench, 0.437 us on
+     - Miller capacitor from 2 pF to about 1 pF, then about 1.5 pF when the pair's degeneration
+       was halved for offset. The gain-4 crossover at slow is 2.38 MHz, short of the plan's
+       2.5 MHz, which would cost phase at the worst case; the worst case is 64.3 degrees (fast,
+       gain 2, 20 pF)
+     - stability bench at every corner (crossover printed as ugf_mhz); settle bench, 0.465 us on
        gain 4 at slow
    * - 15
      - The output stage lost its gain at the top of the high range
@@ -218,14 +219,16 @@ from its extracted layout, unless a row says schematic.
      - 26 poly segments of 0.35 x 1000 um, about 0.044 mm2
      - costs area
      - Keepers switched off in operation; four segments remain on G2P and G2N and two on each of
-       NA and NB. The drawn core is 0.025 mm2 (signoff's area figure)
+       NA and NB. The drawn core is 0.026 mm2 (signoff's area figure)
      - drawn core's configuration (area_um2)
    * - 20
      - The CI projection assumed 8 busy cores
      - 112 CPU minutes took 24 minutes
      - costs the CI aim
-     - Wall time per bench recorded from the whole run; the two configurations run side by side
-       and the longest bench is declared first. The last whole run took 31.5 minutes
+     - Wall time per bench recorded from the whole run; the two configurations run side by side.
+       The replica loop bench ramps its gates in time instead of a DC sweep, the largest steps
+       are wider where no figure moved, and the DAC has one cascode a line. The last whole run
+       took 22.1 minutes, against 31.5 before
      - README table of wall time per bench
    * - 21
      - Kit-cell internal nodes of the logic pass the rating in the stress run
@@ -240,9 +243,10 @@ from its extracted layout, unless a row says schematic.
      - Margins of met rows were thin
      - function_corners 3.47 of 4 LSB and settle_low 0.44 of 0.5 us at slow
      - costs margin
-     - IDAC's copy fixed in the bias (function_corners 1.67 LSB, worst at fast); settle_low
-       0.209 us. Still thin: offset at tt (22.2 of 25 mV) and the replica loops on the extracted
-       layout at fast (45.2 of 45 degrees)
+     - IDAC's copy fixed in the bias (function_corners 1.81 LSB, worst at fast); settle_low
+       0.234 us. The offset (14.6 mV at tt, 16.9 mV at slow) and the replica loops on the
+       extracted layout (59.0 degrees at fast) were thin and now have their margin (sections
+       below)
      - crossings recorded in doc/crossings.md
 
 
@@ -492,6 +496,12 @@ Attempt 4 is the design. The offset meets the 15 % margin at every corner. What 
 the stress run: none of the amplifier's devices over the rating moved, but several below it did,
 and the row's worst figure rose by 12 mV.
 
+With the stress changes that followed (second cascodes under MCH1 and MSCC, among others), the
+whole CI run gives 14.6 mV at tt (mean 2.6 mV), 16.9 mV at slow and 13.3 mV at fast. The mean
+moved by about 2 mV and the sigma fell. The DAC's single cascode a line, which came in at the same
+time, changes the instance count and so draws other samples from the same seeds; the two effects
+were not separated.
+
 Stress row, power-state attempts on the analog devices
 ------------------------------------------------------
 
@@ -607,3 +617,10 @@ lvt KR pull-down and the lvt P loop pair with XMNCP. Without the standing curren
 case (MP2 near 2.46 V at slow, VDDA 3.6 V) is open again, and the hold case at slow on VDDA
 3.0 V does not arise. The standing current cost more than it gave: a new case over the rating
 and a drawn core a half larger, against an IP budget of 0.06 mm2.
+
+In the whole CI run of this design the row reads 2.31 to 2.48 V. The wake-up case is the worst
+analog one at every corner (MP2 2.48 V at slow on VDDA 3.6 V, 2.36 V on 3.0 V, 2.23 V at tt and
+1.99 V at fast). Over 1.98 V besides are MN1 at the gain change (2.05 V, slow, 3.6 V), MKA at the
+end of the last VDDA ramp (2.02 V, fast) and the logic's nor3 stack nodes (2.31 V at fast, 2.33 V
+at tt). No amplifier device passes 1.98 V in any of the six runs except MKA, so MC1, MSCB, MAP and
+MSB are mended.

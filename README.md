@@ -38,7 +38,7 @@ the output voltage) and writes a plot under build/. The layout core has its own 
 |---|---|---|---|
 | hensta_logic | spice/hensta_logic.spice (generated from rtl/hensta_logic.sv) | VDD | Register on CLK with asynchronous reset to code 0 and gain 2, 3-to-7 thermometer decoder, one flop per switch line and per complement |
 | hensta_bias | spice/hensta_bias.spice | VDD, VDDA | IREF diode and cascoded sinks for the DAC, the amplifier and the output stage |
-| hensta_dac | spice/hensta_dac.spice | VDD | 255 cascoded pfet_01v8 units of 0.5 uA, pfet_01v8_lvt steering pairs, 5.08 kOhm res_high_po load |
+| hensta_dac | spice/hensta_dac.spice | VDD | 255 pfet_01v8 units of 0.5 uA with one cascode a line, pfet_01v8_lvt steering pairs, 5.08 kOhm res_high_po load |
 | hensta_ladder | spice/hensta_ladder.spice | VDDA | res_high_po string with taps at 0.65, 0.5, 0.35 and 0.2 VDDA, MIM decoupling |
 | hensta_amp | spice/hensta_amp.spice | VDD, VDDA | Degenerated pfet_01v8_lvt pair with split tails, folded cascode, class-AB summing branch split across the stack, GP and GN current clamps, cascoded Miller capacitor |
 | hensta_output | spice/hensta_output.spice, drawn by layout/hensta_output.tcl | VDDA | MP1, MP2, MN2, MN1 stack, replica stacks with local loops setting the cascode gates, two-device following clamps, keepers switched by a bias sense |
@@ -68,7 +68,7 @@ channel between the rows.
 - Every net is labelled on its metal4 track, and the ten ports are numbered as in the subcircuit.
 - No guard ring is drawn around the VDDA-side group; every unit has its own tap strip instead.
 
-The drawn core is 25,581 um2 (signoff's area figure of hensta_output), against the 0.011 mm2
+The drawn core is 26,150 um2 (signoff's area figure of hensta_output), against the 0.011 mm2
 counted from the netlist with layout factors: the channel's tracks take about half of it. DRC
 (KLayout's kit deck and Magic's full rules) has no error and LVS matches. The planted layout
 fault in tests/faults/ draws MN2 without its deep n-well, which LVS catches.
@@ -82,26 +82,26 @@ met yet; a row met with less than 15 % margin is marked thin.
 
 | Row | Limit | Bench | Result | Worst at |
 |---|---|---|---|---|
-| function_typical | 2 LSB | transfer | 1.50 LSB | tt |
-| function_corners | 4 LSB | transfer | 1.67 LSB (1.43 to 1.67) | fast |
-| settle_high | 1.0 us | settle, gain 4 | 0.437 us (0.231 to 0.437) | slow |
-| settle_low | 0.5 us | settle, gain 2 | 0.209 us (0.205 to 0.209) | fast |
-| settle_high_stretch | 0.6 us | settle, gain 4 | 0.437 us | slow |
-| phase_margin | 45 deg | stability, 5 and 20 pF | 60.9 deg (gain-4 crossover 2.1 MHz at slow) | fast, gain 2, 20 pF |
-| stress | 1.98 V | stress | 2.46 V (open) | slow, VDDA 3.6 V |
-| offset | +-25 mV | offset, 30 samples | 22.2 mV, mean plus three sigma (thin) | tt |
+| function_typical | 2 LSB | transfer | 1.67 LSB | tt |
+| function_corners | 4 LSB | transfer | 1.81 LSB (1.67 to 1.81) | fast |
+| settle_high | 1.0 us | settle, gain 4 | 0.465 us (0.271 to 0.465) | slow |
+| settle_low | 0.5 us | settle, gain 2 | 0.234 us (0.158 to 0.234) | slow |
+| settle_high_stretch | 0.6 us | settle, gain 4 | 0.465 us | slow |
+| phase_margin | 45 deg | stability, 5 and 20 pF | 64.3 deg (64.3 to 86.8) | fast, gain 2, 20 pF |
+| stress | 1.98 V | stress | 2.48 V (open; 2.31 to 2.48) | slow, VDDA 3.6 V |
+| offset | +-25 mV | offset, 30 samples | 14.6 mV, mean plus three sigma (-9.4 to 14.6) | tt |
 | power | 2.5 mW | power | 1.59 mW | tt, code 128, gain 4 |
-| startup | 10 us | startup, either supply first | 2.03 us | slow, VDD first |
-| line_weights (project) | 0.5 LSB | transfer | 0.19 LSB | fast |
-| offset_corners (project) | +-25 mV | offset, 30 samples | 25.8 mV (open; 19.9 mV at fast) | slow |
-| vmid_tracking (project) | 50 mV | stress | 38.5 mV | slow, VDDA 3.6 V |
-| settle_low_hot_low_supply (project) | 0.5 us | settle, gain 2 | 0.206 us | fast, 1.7 V, 3.0 V |
-| settle_tails (project) | 1.25 | settle, gain 4 | 1.63 (open) | fast |
+| startup | 10 us | startup, either supply first | 1.99 us | slow, VDD first |
+| line_weights (project) | 0.5 LSB | transfer | 0.20 LSB | fast |
+| offset_corners (project) | +-25 mV | offset, 30 samples | 16.9 mV (13.3 mV at fast) | slow |
+| vmid_tracking (project) | 50 mV | stress | 41.5 mV | slow, VDDA 3.6 V |
+| settle_low_hot_low_supply (project) | 0.5 us | settle, gain 2 | 0.192 us | fast, 1.7 V, 3.0 V |
+| settle_tails (project) | 1.25 | settle, gain 4 | 1.27 (open; 1.19 at tt, 1.20 at slow) | fast |
 | dac_headroom (project) | 50 mV | dac_cell | 199 mV | slow |
 | dac_headroom_hot (project) | 50 mV | dac_cell | 235 mV | slow at 85 C |
 | logic_spice_codes (project) | 0 | logic_codes | 0 | all corners |
 | logic_spice_reset (project) | 0 | logic_codes | 0 | all corners |
-| replica_phase_margin (hensta_output) | 45 deg | output_loops, extracted | 45.2 deg (thin; 53.8 at slow) | fast |
+| replica_phase_margin (hensta_output) | 45 deg | output_loops, extracted | 59.0 deg (60.2 at tt, 61.3 at slow) | fast |
 
 hensta_output also passes DRC and LVS, and its planted layout fault is caught. The dnl,
 model_agreement, logic_bench, logic_reset and flow rows, the other three planted faults and the
@@ -110,27 +110,31 @@ them. doc/crossings.md records the runs at the crossings of the specification's 
 
 ## CI time
 
-The CI run above took 31.5 minutes on 8 cores, over the 30-minute aim. Both configurations run
-side by side. The table gives each bench's span from its first run's start to its last run's
-end, and the sum of its runs' durations, which were stretched by sharing the cores.
+The CI run above took 22.1 minutes on 8 cores. Both configurations run side by side. The table
+gives each bench's span from its first run's start to its last run's end, and the sum of its runs'
+durations, which were stretched by sharing the cores.
 
 | Configuration | Bench | Runs | Span, min | Sum of runs, min |
 |---|---|---|---|---|
-| hensta | stress | 6 | 14.4 | 59.6 |
-| hensta | settle | 7 | 23.6 | 30.6 |
-| hensta | transfer | 3 | 11.0 | 31.3 |
-| hensta | offset | 90 | 13.2 | 28.2 |
-| hensta | logic_codes | 3 | 9.6 | 26.9 |
-| hensta | startup | 6 | 6.2 | 18.2 |
-| hensta | stability | 12 | 3.2 | 6.1 |
-| hensta | power | 1 | 2.0 | 2.0 |
-| hensta | dac_cell | 4 | 0.2 | 0.4 |
-| hensta_output | output_loops | 3 | 14.4 | 40.5 |
+| hensta | stress | 6 | 9.3 | 35.4 |
+| hensta | logic_codes | 3 | 11.5 | 31.4 |
+| hensta | settle | 7 | 16.8 | 22.9 |
+| hensta | offset | 90 | 9.5 | 19.2 |
+| hensta | transfer | 3 | 5.9 | 15.2 |
+| hensta | startup | 6 | 3.0 | 9.2 |
+| hensta | stability | 12 | 1.6 | 3.0 |
+| hensta | power | 1 | 1.1 | 1.1 |
+| hensta | dac_cell | 4 | 0.1 | 0.2 |
+| hensta_output | output_loops | 3 | 1.5 | 4.2 |
 
-logic_codes started last, at 21.4 minutes, and set the end of the run; its bench now comes first
-in signoff/hensta.toml. output_loops is slow on the extraction because each point of its DC
-sweeps needs gmin stepping under the sign-off's HSPICE compatibility mode (32 s a corner outside
-it, about 7 minutes in it).
+signoff starts the runs in the order of the rows, the locked file's first, so logic_codes, whose
+rows are the project's own, started at 10.0 minutes and set the end of the run at 21.5. Every
+transistor-level run spends most of its time evaluating the devices, so the largest step was
+widened where no figure moved (transfer to 50 ns, start-up to 20 ns; at 200 ns the stress run read
+MP2's peak 21 mV low, so it stays at 50 ns), and each DAC line has one cascode instead of one a
+unit. The replica loop bench finds its gate voltages on a slow ramp in time: a DC sweep under the
+sign-off's HSPICE compatibility mode runs the whole operating-point ladder, gmin stepping included,
+at every point, which took 4 minutes a corner alone and 14 under load.
 
 ## Tools
 
