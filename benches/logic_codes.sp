@@ -2,11 +2,19 @@
 
 vdd vdd 0 {vdd}
 
+* counter half
+* Part 0 runs cycles 0 to 128 of the count and part 1 cycles 128 to 256, so the
+* two runs of a corner share the work.
+.param part=0
+.csparam part={part}
+
 * stimulus
 * CLK rises at 11 + 20n ns and cycle n is sampled at 20(n + 1) ns. The
 * counter's three fastest bits feed CODE5..7, so the thermometer climbs and
 * drops back to 0 every 8 cycles, and every code still comes once in 256
-* cycles. RANGE is high in every third cycle.
+* cycles. RANGE is high in every third cycle. Part 1 starts 2560 ns into the
+* count, a whole period of CODE0..3 and the lower bits, so only CODE4 and
+* RANGE are shifted.
 vclk   clk_src   0 pulse(0 {vdd} 11n 0.1n 0.1n 9.9n 20n)
 vcode5 code5_src 0 pulse(0 {vdd} 21n 0.1n 0.1n 19.9n 40n)
 vcode6 code6_src 0 pulse(0 {vdd} 41n 0.1n 0.1n 39.9n 80n)
@@ -15,13 +23,14 @@ vcode0 code0_src 0 pulse(0 {vdd} 161n 0.1n 0.1n 159.9n 320n)
 vcode1 code1_src 0 pulse(0 {vdd} 321n 0.1n 0.1n 319.9n 640n)
 vcode2 code2_src 0 pulse(0 {vdd} 641n 0.1n 0.1n 639.9n 1280n)
 vcode3 code3_src 0 pulse(0 {vdd} 1281n 0.1n 0.1n 1279.9n 2560n)
-vcode4 code4_src 0 pulse(0 {vdd} 2561n 0.1n 0.1n 2559.9n 5120n)
-vrange range_src 0 pulse(0 {vdd} 1n 0.1n 0.1n 19.9n 60n)
+vcode4 code4_src 0 pulse(0 {vdd} {2561n - 2560n*part} 0.1n 0.1n 2559.9n 5120n)
+vrange range_src 0 pulse(0 {vdd} {1n + 20n*part} 0.1n 0.1n 19.9n 60n)
 
-* RST_N is low at power-up and again from 4462 to 4468 ns, in cycle 222 (code
-* 219 on the high range), so that no clock edge falls between assertion and
-* the check.
-vrst rst_n_src 0 pwl(0 0 6n 0 6.1n {vdd} 4462n {vdd} 4462.1n 0 4468n 0 4468.1n {vdd})
+* RST_N is low at power-up and, in part 1, again from 1902 to 1908 ns, in cycle
+* 222 of the count (code 219 on the high range), so that no clock edge falls
+* between assertion and the check. Part 0 moves that pulse past its end.
+.param reset_at={1902n + (1 - part)*10u}
+vrst rst_n_src 0 pwl(0 0 6n 0 6.1n {vdd} {reset_at} {vdd} {reset_at + 0.1n} 0 {reset_at + 6n} 0 {reset_at + 6.1n} {vdd})
 
 * input drivers
 xbclk   clk_src   0 0 vdd vdd clk   sky130_fd_sc_hd__buf_1
@@ -77,7 +86,7 @@ cgainb gain4_b 0 5f
 * We use Gear integration because the trapezoidal rule rings on the flops'
 * internal nodes, and in one run that let a flop miss its data. A looser reltol
 * or trtol made flops miss data too, so both stay at their defaults.
-.tran 20n 5140n
+.tran 20n 2600n
 .option method=gear klu bypass=1
 
 .control
@@ -89,7 +98,11 @@ let low = 0.2 * supply
 * reset checks, at power-up and mid-run
 let reset_errors = 0
 let reset_samples = 0
-foreach at 5n 4467n
+set resets = ( 5n )
+if part > 0.5
+  set resets = ( 5n 1907n )
+end
+foreach at $resets
   foreach line t1 t2 t3 t4 t5 t6 t7 b0 b1 b2 b3 b4 gain4
     meas tran reset_level find v($line) at=$at
     meas tran reset_level_b find v({$line}_b) at=$at
@@ -108,7 +121,7 @@ linearize v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)
 + v(t1_b) v(t2_b) v(t3_b) v(t4_b) v(t5_b) v(t6_b) v(t7_b)
 + v(b0) v(b1) v(b2) v(b3) v(b4) v(b0_b) v(b1_b) v(b2_b) v(b3_b) v(b4_b)
 + v(gain4) v(gain4_b)
-let n = vector(257)
+let n = vector(129) + 128 * part
 let msb = n - 8 * floor(n / 8)
 let lsb = floor(n / 8) - 32 * floor(n / 256)
 let gain = (n - 3 * floor(n / 3)) eq 0
@@ -119,8 +132,8 @@ foreach k 1 2 3 4 5 6 7
   let expected = msb ge $k
   let level = v(t$k)
   let level_b = v(t{$k}_b)
-  let wrong = expected * (level[1,257] lt $high) + (1 - expected) * (level[1,257] gt $low)
-  let wrong = wrong + (1 - expected) * (level_b[1,257] lt $high) + expected * (level_b[1,257] gt $low)
+  let wrong = expected * (level[1,129] lt $high) + (1 - expected) * (level[1,129] gt $low)
+  let wrong = wrong + (1 - expected) * (level_b[1,129] lt $high) + expected * (level_b[1,129] gt $low)
   let line_errors = mean(wrong) * length(wrong)
   if line_errors gt 0
     echo "wrong samples on T$k or T{$k}_B: $&line_errors"
@@ -135,8 +148,8 @@ foreach i 0 1 2 3 4
   let rest = floor(rest / 2)
   let level = v(b$i)
   let level_b = v(b{$i}_b)
-  let wrong = expected * (level[1,257] lt $high) + (1 - expected) * (level[1,257] gt $low)
-  let wrong = wrong + (1 - expected) * (level_b[1,257] lt $high) + expected * (level_b[1,257] gt $low)
+  let wrong = expected * (level[1,129] lt $high) + (1 - expected) * (level[1,129] gt $low)
+  let wrong = wrong + (1 - expected) * (level_b[1,129] lt $high) + expected * (level_b[1,129] gt $low)
   let line_errors = mean(wrong) * length(wrong)
   if line_errors gt 0
     echo "wrong samples on B$i or B{$i}_B: $&line_errors"
@@ -148,8 +161,8 @@ end
 let expected = gain
 let level = v(gain4)
 let level_b = v(gain4_b)
-let wrong = expected * (level[1,257] lt $high) + (1 - expected) * (level[1,257] gt $low)
-let wrong = wrong + (1 - expected) * (level_b[1,257] lt $high) + expected * (level_b[1,257] gt $low)
+let wrong = expected * (level[1,129] lt $high) + (1 - expected) * (level[1,129] gt $low)
+let wrong = wrong + (1 - expected) * (level_b[1,129] lt $high) + expected * (level_b[1,129] gt $low)
 let line_errors = mean(wrong) * length(wrong)
 if line_errors gt 0
   echo "wrong samples on GAIN4 or GAIN4_B: $&line_errors"
