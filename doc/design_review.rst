@@ -228,7 +228,7 @@ from its extracted layout, unless a row says schematic.
      - Wall time per bench recorded from the whole run; the two configurations run side by side.
        The replica loop bench ramps its gates in time instead of a DC sweep, the largest steps
        are wider where no figure moved, the DAC has one cascode a line and the logic's bench
-       runs in two halves. The last whole run took 21.5 minutes, against 31.5 before; the
+       runs in two halves. The last whole run took 20.4 minutes, against 31.5 before; the
        project rows' runs start after the locked ones and set its end
      - README table of wall time per bench
    * - 21

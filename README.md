@@ -110,27 +110,27 @@ them. doc/crossings.md records the runs at the crossings of the specification's 
 
 ## CI time
 
-The CI run above took 21.5 minutes on 8 cores. Both configurations run side by side. The table
+The last CI run took 20.4 minutes on 8 cores. Both configurations run side by side. The table
 gives each bench's span from its first run's start to its last run's end, and the sum of its runs'
 durations, which were stretched by sharing the cores.
 
 | Configuration | Bench | Runs | Span, min | Sum of runs, min |
 |---|---|---|---|---|
-| hensta | stress | 6 | 9.7 | 39.9 |
-| hensta | logic_codes | 6 | 7.5 | 38.8 |
-| hensta | offset | 90 | 13.9 | 20.8 |
-| hensta | settle | 7 | 20.7 | 20.5 |
-| hensta | transfer | 3 | 6.0 | 16.6 |
-| hensta | startup | 6 | 3.4 | 10.2 |
+| hensta | stress | 6 | 9.3 | 38.3 |
+| hensta | logic_codes | 6 | 7.8 | 36.6 |
+| hensta | settle | 7 | 19.8 | 20.0 |
+| hensta | offset | 90 | 13.2 | 19.6 |
+| hensta | transfer | 3 | 6.1 | 16.6 |
+| hensta | startup | 6 | 3.5 | 10.1 |
 | hensta | stability | 12 | 1.6 | 3.1 |
-| hensta | power | 1 | 1.4 | 1.4 |
+| hensta | power | 1 | 1.3 | 1.3 |
 | hensta | dac_cell | 4 | 0.1 | 0.2 |
-| hensta_output | output_loops | 3 | 1.3 | 3.4 |
+| hensta_output | output_loops | 3 | 1.3 | 3.8 |
 
 signoff starts the runs in the order of the rows, the locked file's first and then the project's
-own. The project rows' runs therefore start late: logic_codes at 11.2 minutes, and the one settle
+own. The project rows' runs therefore start late: logic_codes at 10.5 minutes, and the one settle
 run of settle_low_hot_low_supply, queued behind the 60 offset samples of offset_corners, set the
-end at 20.7. logic_codes runs as two halves of the count (the rows' parameter part), 5.1 minutes
+end at 19.8. logic_codes runs as two halves of the count (the rows' parameter part), 5.1 minutes
 each in a run alone against 9.9 minutes for the whole count. Every transistor-level run spends
 most of its time evaluating the devices, so the largest step was widened where no figure moved
 (transfer to 50 ns, start-up to 20 ns; at 200 ns the stress run read MP2's peak 21 mV low, so it
