@@ -10,13 +10,14 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GDS := build/gds/hensta_output.gds
+OSDI := build/model/hensta.osdi
 
 .PHONY: sim test setup stimulus layout drc lvs pex model linearity datasheet mc-sweep
 
 sim: $(VENV)/done
 	$(PY) -m hensta.sim --range "$(RANGE)" --code "$(CODE)" --step "$(STEP)" --corner "$(CORNER)"
 
-test: $(VENV)/done layout
+test: $(VENV)/done layout model
 	$(PY) -m pytest -q tests
 	@mkdir -p build/logs
 	@# configurations run side by side; each log is printed whole once it ends
@@ -63,5 +64,13 @@ lvs: layout
 pex: layout
 	signoff extract signoff/hensta_output.toml hensta_output
 
-model linearity datasheet mc-sweep:
+# behavioural model for ngspice
+model: $(OSDI)
+
+$(OSDI): model/hensta.va
+	@mkdir -p build/model
+	rm -f $@
+	openvaf $< -o $@
+
+linearity datasheet mc-sweep:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
