@@ -3,6 +3,7 @@ RANGE ?= high
 CORNER ?= tt
 CODE ?=
 STEP ?= $(if $(CODE),,10:255)
+JOBS ?= $(shell nproc)
 
 VENV := build/venv
 PY := $(VENV)/bin/python3
@@ -72,5 +73,13 @@ $(OSDI): model/hensta.va
 	rm -f $@
 	openvaf $< -o $@
 
-linearity datasheet mc-sweep:
+# offset over 200 fixed-seed samples, recorded in doc/mc_sweep.md
+mc-sweep: $(VENV)/done layout
+	$(PY) -m hensta.mc_sweep --jobs $(JOBS)
+
+# datasheet plots from fresh runs; the PNGs in doc/ are generated
+datasheet: $(VENV)/done layout doc/hensta_output_layout.png
+	$(PY) -m hensta.datasheet --jobs $(JOBS)
+
+linearity:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1

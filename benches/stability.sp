@@ -24,6 +24,7 @@ let tv2 = ac1.tv
 let loop = (tv2*ti - 1)/(tv2 + ti + 2)
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
+wrdata loop.txt loop_db loop_deg
 meas ac ugf when loop_db=0 fall=1
 meas ac phase find loop_deg at=ugf
 meas ac dc_gain_db find loop_db at=100

@@ -258,6 +258,12 @@ def offset():
     return ".param sel=0\n" + supplies() + body, 0.0
 
 
+def swing():
+    low, high = lines(0), lines(255)
+    body = static_lines(lambda name: f"(1-sel)*{low[name]}+sel*{high[name]}", "sel")
+    return ".param sel=0\n" + supplies() + body, 0.0
+
+
 def stability():
     middle = lines(128)
     body = static_lines(lambda name: str(middle[name]), "(gain-2)/2")
@@ -265,7 +271,7 @@ def stability():
 
 
 BENCHES = {"settle": settle, "transfer": transfer, "power": power, "startup": startup, "stress": stress,
-           "offset": offset, "stability": stability}
+           "offset": offset, "stability": stability, "swing": swing}
 
 
 def main(argv=None):
