@@ -14,7 +14,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from hensta import settle, transfer  # noqa: E402
+from hensta import area, settle, transfer  # noqa: E402
 from hensta.waves import WaveError, read_wrdata  # noqa: E402
 
 CONFIG = "signoff/hensta.toml"
@@ -144,6 +144,8 @@ def main(argv=None):
             values = read_swing(folder(args.out, "swing", corner) + ".log")
             print(f"| {corner} | {values['bottom_mv']:.1f} mV | {values['top_v']:.3f} V | "
                   f"{values['headroom_v']:.3f} V |")
+        print("device footprints counted from the netlists, before routing:")
+        area.main([])
     except (WaveError, OSError, ValueError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
