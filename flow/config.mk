@@ -23,7 +23,6 @@ export SETUP_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
-export PLACE_DENSITY = 0.60
 
-# The flow reads the period off the SDC in its own unit, ns here.
+# ABC takes its target in ps, and the flow would read the SDC's 20 ns as 20 ps.
 export ABC_CLOCK_PERIOD_IN_PS = 20000

@@ -1,5 +1,4 @@
-// Reset test of hensta_logic: no output may be unknown once RST_N is asserted,
-// even with unknown or moving inputs, until the first clock with known inputs.
+// Reset test of hensta_logic
 `timescale 1ns / 1ps
 
 module hensta_logic_reset_tb;

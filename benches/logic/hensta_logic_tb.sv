@@ -1,5 +1,4 @@
-// Self-checking testbench of hensta_logic: every code on both ranges, and the
-// asynchronous reset asserted and released between clock edges.
+// Self-checking testbench of hensta_logic
 `timescale 1ns / 1ps
 
 module hensta_logic_tb;
@@ -46,7 +45,7 @@ module hensta_logic_tb;
         return index == 1 ? "GAIN4" : "GAIN4_B";
     endfunction
 
-    lines_t RESET_LINES;
+    lines_t reset_lines;
 
     // Comparison
     // Every output bit is compared with !==, so an X or Z counts as a mismatch.
@@ -80,6 +79,7 @@ module hensta_logic_tb;
         check(expected_lines(value, high_range), $sformatf("code %0d range %0d", value, high_range));
     endtask
 
+    // An odd stride visits every code, and one of 97 takes large steps.
     task automatic sweep(input int stride);
         lines_t previous;
         logic [7:0] value;
@@ -94,19 +94,19 @@ module hensta_logic_tb;
     endtask
 
     // Reset between clock edges
-    // The clock stays low through the whole test, so only RST_N can clear the
-    // lines. After the release the register keeps code 0 until the next edge.
+    // No edge comes from the assertion to past the release, so only RST_N can
+    // clear the lines, and they must hold code 0 until the next edge.
     task automatic reset_between_edges(input logic [7:0] value, input logic high_range);
         string where;
         where = $sformatf("reset from code %0d range %0d", value, high_range);
         apply(value, high_range, actual_lines());
         #3 rst_n = 1'b0;
-        #0.5 check(RESET_LINES, {where, ", asserted"});
+        #0.5 check(reset_lines, {where, ", asserted"});
         code = ~value;
         range = ~high_range;
-        #2 check(RESET_LINES, {where, ", inputs moved"});
+        #2 check(reset_lines, {where, ", inputs moved"});
         #2 rst_n = 1'b1;
-        #0.5 check(RESET_LINES, {where, ", released"});
+        #0.5 check(reset_lines, {where, ", released"});
         code = value;
         range = high_range;
         tick();
@@ -118,16 +118,16 @@ module hensta_logic_tb;
         apply(value, high_range, actual_lines());
         #3 rst_n = 1'b0;
         tick();
-        check(RESET_LINES, $sformatf("reset from code %0d range %0d, held across an edge", value, high_range));
+        check(reset_lines, $sformatf("reset from code %0d range %0d, held across an edge", value, high_range));
         rst_n = 1'b1;
         tick();
         check(expected_lines(value, high_range), $sformatf("code %0d range %0d after the reset", value, high_range));
     endtask
 
     initial begin
-        RESET_LINES = expected_lines(8'd0, 1'b0);
+        reset_lines = expected_lines(8'd0, 1'b0);
         #1 rst_n = 1'b0;
-        #4 check(RESET_LINES, "power-up reset");
+        #4 check(reset_lines, "power-up reset");
         #5 rst_n = 1'b1;
         tick();
 
