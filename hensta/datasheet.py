@@ -63,7 +63,7 @@ def read_swing(path):
 def plot_transfer(out, png):
     figure, axes = plt.subplots(figsize=(6, 3.2))
     for corner, marker in zip(CORNERS, "os^"):
-        path = only(os.path.join(folder(out, "transfer", corner), "spec", "transfer", "*", "transfer.txt"))
+        path = only(os.path.join(folder(out, "transfer", corner), "spec", "transfer", corner, "transfer.txt"))
         time, waves = read_wrdata(path, ["out", "clk", "code", "gain", "vddref"])
         points = transfer.samples(time, waves)
         for gain, fill in ((4, "full"), (2, "none")):
@@ -83,7 +83,7 @@ def plot_transfer(out, png):
 
 
 def plot_settling(out, png):
-    path = only(os.path.join(folder(out, "settle", "tt"), "spec", "settle", "*", "settle.txt"))
+    path = only(os.path.join(folder(out, "settle", "tt"), "spec", "settle", "tt_gain_4.0", "settle.txt"))
     time, waves, gain, band, results = settle.steps(path)
     figure, axes = plt.subplots(1, 2, figsize=(6.5, 3), sharey=False)
     for axis, (edge, settling, final) in zip(axes, results):
@@ -101,7 +101,7 @@ def plot_settling(out, png):
 
 
 def plot_loop(out, png):
-    path = only(os.path.join(folder(out, "stability", "tt"), "spec", "stability", "*", "loop.txt"))
+    path = only(os.path.join(folder(out, "stability", "tt"), "spec", "stability", "tt_cload_20p_gain_4.0", "loop.txt"))
     frequency, waves = read_wrdata(path, ["db", "deg"])
     figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
     magnitude.semilogx(frequency, waves["db"])
@@ -141,7 +141,7 @@ def main(argv=None):
         print("| Corner | OUT at code 0, gain 2 | OUT at code 255, gain 4 | Below VDDA |")
         print("|---|---|---|---|")
         for corner in CORNERS:
-            values = read_swing(folder(args.out, "swing", corner) + ".log")
+            values = read_swing(os.path.join(folder(args.out, "swing", corner), "spec", "swing", corner, "run.log"))
             print(f"| {corner} | {values['bottom_mv']:.1f} mV | {values['top_v']:.3f} V | "
                   f"{values['headroom_v']:.3f} V |")
         print("device footprints counted from the netlists, before routing:")
