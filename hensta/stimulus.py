@@ -121,14 +121,18 @@ def supplies(vdd=None, vdda=None, bandgap=None):
     ])
 
 
+SETTLE_STEPS = ((0.5e-6, 10), (4.5e-6, 255), (8.5e-6, 10))
+SETTLE_STOP = 12.5e-6
+
+
 def settle():
     """Codes 10, 255, 10 on the range that the row's gain selects."""
     schedule = Schedule(code=10, high_range=True)
     schedule.release_reset(0.2e-6)
-    for time, code in ((0.5e-6, 10), (4.5e-6, 255), (8.5e-6, 10)):
+    for time, code in SETTLE_STEPS:
         schedule.load(time, code, True)
     schedule.follow_gain()
-    return supplies() + schedule.spice(), 12.5e-6
+    return supplies() + schedule.spice(), SETTLE_STOP
 
 
 TRANSFER_CODES = [10, 16, 17, 18, 20, 24, 32, 48, 64, 80, 112, 128, 144, 176, 192, 208, 240, 255]

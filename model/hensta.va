@@ -37,7 +37,7 @@ module hensta_model(d0, d1, d2, d3, d4, d5, d6, d7, out, vdac);
 
     real b0, b1, b2, b3, b4, msb;
     real t1, t2, t3, t4, t5, t6, t7;
-    real count, target, p2, wu, drive;
+    real count, target, p2, wu, drive, x, x2, x4;
 
     analog begin
         // code bits
@@ -71,7 +71,12 @@ module hensta_model(d0, d1, d2, d3, d4, d5, d6, d7, out, vdac);
         // loop
         p2 = 2 * `M_PI * fc * tan(pm * `M_PI / 180);
         wu = 2 * `M_PI * fc / sin(pm * `M_PI / 180);
-        drive = slew_rate * tanh(wu * (target - V(pole)) / slew_rate);
+        // A tanh limit slewed about 12 % under slew_rate between 20 and 80 % of a
+        // full-scale step, so the knee is made sharp with x / (1 + x^8)^(1/8).
+        x = wu * (target - V(pole)) / slew_rate;
+        x2 = x * x;
+        x4 = x2 * x2;
+        drive = slew_rate * x / pow(1 + x4 * x4, 0.125);
         I(ramp) <+ ddt(V(ramp)) - drive;
         I(pole) <+ ddt(V(pole)) - p2 * (V(ramp) - V(pole));
 

@@ -68,6 +68,38 @@ def transfer_case(name, codes, swap_lines=False, error_at=None):
     write_wrdata(name, time, [out, clock(time, edges), code_wave, gain_wave, np.full_like(time, VDD)])
 
 
+def slew_case(name, rise, fall):
+    """0.1 V to 2.6 V at 1 us and back at 4 us, each a ramp at its rate after a 20 ns delay."""
+    time = np.arange(0, 7e-6, 1e-9)
+    low, high, delay = 0.1, 2.6, 20e-9
+    up = np.clip(low + rise * (time - 1e-6 - delay), low, high)
+    down = np.clip(high - fall * (time - 4e-6 - delay), low, high)
+    write_wrdata(name, time, [np.where(time < 4e-6, up, down)])
+
+
+MODEL_LOG = """
+Note: Compatibility modes selected: hs a
+
+Circuit: hensta loop gain at fb by tian's method, codes 10 and 255, gain 4
+
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+
+Using KLU as Direct Linear Solver
+No. of Data Rows : 801
+ugf                 =  2.568732e+06
+phase               =  -9.91834e+01
+fc_10_hz = 2568732.4
+pm_10_deg = 80.816577
+fc_255_hz = 2721980.1
+pm_255_deg = 82.17596
+Note: Simulation executed from .control section
+"""
+
+MODEL_LOG_FAILED = MODEL_LOG.replace("Using KLU as Direct Linear Solver\n", """Using KLU as Direct Linear Solver
+doAnalyses: TRAN:  Timestep too small; time = 4.50213e-06, timestep = 1.25e-19: trouble with node "xdut.xcore.gp"
+""")
+
+
 STRESS_NETLIST = """stress case
 * two MOS in a cell, one of them twice through a nested cell, one at the top
 .subckt cell a b c
@@ -142,6 +174,10 @@ def main():
     write_raw_binary("stress_binary.raw", {key: np.array(value) for key, value in STRESS_WAVES.items()}, times)
     partial = {key: value for key, value in STRESS_WAVES.items() if key != "n2"}
     write_raw_ascii("stress_missing_net.raw", partial, times)
+    slew_case("slew_steps.txt", 10e6, 20e6)
+    for name, text in (("model_log.txt", MODEL_LOG), ("model_log_failed.txt", MODEL_LOG_FAILED)):
+        with open(os.path.join(HERE, name), "w") as handle:
+            handle.write(text)
     with open(os.path.join(HERE, "garbled.txt"), "w") as handle:
         handle.write("0.0 1.0 0.0 abc\nnot a number\n")
 
