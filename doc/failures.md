@@ -79,3 +79,9 @@ Each entry is a failure met while building Hensta, with its cause and the fix.
 - **The poly keepers extracted as generic poly resistors.** The GDS was written after Magic's DRC run, which leaves Magic in its DRC output style, and that style writes no RPM implant. Without RPM the extraction of the read-back GDS saw sky130_fd_pr__res_generic_po, and LVS failed. The script writes the GDS before it runs DRC.
 - **Bent resistors came out 4 % long.** Each bend of a folded res_high_po adds about one pitch of length in the extraction (1041.8 um for 1000 um drawn in 50 legs), beyond LVS's allowance. The legs are shortened by one pitch per bend.
 - **Risers from the two rows clashed in the channel.** With one track a net, a riser going up from the lower row and one coming down from the upper row met on metal3 wherever the lower one's track lay above the upper one's; no shift of the upper row cleared all of them. The channel now has a lower band for the lower row and an upper band for the upper row, with a jumper for each net that has pins in both.
+
+## Model
+
+- **The model's tanh slew limit was too soft.** A tanh knee spreads over about two slew-rate widths of error, so on the full-scale step the model moved at 9.70 V/us between 20 and 80 % with slew_rate at the block run's 10.98 V/us (model bench, slow). Its settling came out 8.6 % longer than the transistors' at tt and 7.6 % at slow. The knee is now x / (1 + x^8)^(1/8), which moves at 10.6 V/us there, and the same model decks gave 3.7 % and 3.4 % in scratch runs.
+- **The loop at code 10 made the model's falling step 22 % slow at fast.** The gain-4 crossover is 2.78 MHz at code 10 but 3.10 MHz at code 14 and 3.33 MHz from code 32 up (scratch Tian runs, fast), because MN1 and MN2 leave triode within a few codes. The transistors' falling step follows the faster loop until its last few millivolts. With the sharp knee the model was still 14.8 % slow there. Each direction now takes its loop 4 codes (8 bands of 5 mV) inside its final code, where its tail begins.
+- **An operating point from zero fails far past the slew knee.** There the model's Jacobian vanishes and Newton cannot move: with fc at 20 MHz and slew_rate at 5 V/us dynamic gmin stepping failed. The model bench starts its transient from zero (uic), and the model reaches code 10 long before the first measured edge. A static run of the model should move its code from a solved point.
