@@ -81,5 +81,8 @@ mc-sweep: $(VENV)/done layout
 datasheet: $(VENV)/done layout doc/hensta_output_layout.png
 	$(PY) -m hensta.datasheet --jobs $(JOBS)
 
-linearity:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+# DNL and INL of 200 model instances at slow (the dnl bench); doc/linearity.png is generated
+# here from the first sample's instances
+linearity: $(VENV)/done
+	signoff sim signoff/hensta.toml dnl --corner slow --samples 2 -j 2 --out build/linearity
+	$(PY) -m hensta.linearity build/linearity/spec/dnl/slow_sample_1/models.txt --plot doc/linearity.png

@@ -10,6 +10,7 @@ import sys
 import numpy as np
 
 from hensta import settle, stimulus
+from hensta.osdi import ModelBuildError, compile_model
 from hensta.transfer import LINE_PAIRS, WEIGHTS
 from hensta.waves import WaveError, read_wrdata
 
@@ -374,17 +375,13 @@ def run(osdi):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--osdi", default="build/model/hensta.osdi", help="compiled model")
-    arguments = parser.parse_args(argv)
-    osdi = os.path.abspath(arguments.osdi)
+    parser.parse_args(argv)
     try:
         for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
             if not os.environ.get(name):
                 raise BenchError(f"{name} is not set")
-        if not os.path.isfile(osdi):
-            raise BenchError(f"{osdi} is missing (make model)")
-        run(osdi)
-    except (BenchError, WaveError) as error:
+        run(compile_model(os.environ["SIGNOFF_DIR"]))
+    except (BenchError, WaveError, ModelBuildError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     return 0

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from hensta import model, stimulus
+from hensta.osdi import ModelBuildError, compile_model
 from hensta.waves import WaveError, read_wrdata
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -130,7 +131,7 @@ def test_bench_without_its_environment_fails(monkeypatch, capsys):
     assert "settle_error_pct" not in capsys.readouterr().out
 
 
-OSDI = os.path.join(os.path.dirname(__file__), "..", "build", "model", "hensta.osdi")
+SOURCE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model", "hensta.va")
 
 
 def model_settling(tmp_path, monkeypatch, slew_rate, crossover, margin=89.0):
@@ -141,7 +142,8 @@ def model_settling(tmp_path, monkeypatch, slew_rate, crossover, margin=89.0):
     for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist), ("SIGNOFF_DIR", tmp_path)):
         monkeypatch.setenv(name, str(value))
     parameters = {"gain": 4, "vth": 0.9, "slew_rate": slew_rate, "fc": crossover, "pm": margin}
-    model.simulate("model", model.model_deck(os.path.abspath(OSDI), parameters, dict(parameters)))
+    osdi = compile_model(tmp_path, SOURCE)
+    model.simulate("model", model.model_deck(osdi, parameters, dict(parameters)))
     return model.step_settling(str(tmp_path / "model_rise.txt")), model.step_settling(str(tmp_path / "model_fall.txt"))
 
 
@@ -173,3 +175,12 @@ def test_loop_deck_takes_each_code_in_turn(monkeypatch):
     assert "alter vb2_s dc = 0" in lines[first:second] and "alter vt7_s dc = 1.8" in lines[first:second]
     assert lines[first:].count("alter vprobe ac = 1") == 1
     assert 'echo "fc_14_hz = $&ugf"' in lines[:second] and 'echo "fc_251_hz = $&ugf"' in lines[second:]
+
+
+def test_compile_fails_without_its_source(tmp_path):
+    with pytest.raises(ModelBuildError):
+        compile_model(tmp_path, str(tmp_path / "missing.va"))
+    garbled = tmp_path / "garbled.va"
+    garbled.write_text("module broken(a); analog begin V(a) <+ ; end\n")
+    with pytest.raises(ModelBuildError):
+        compile_model(tmp_path, str(garbled))
