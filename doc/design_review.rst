@@ -6,9 +6,10 @@ from the plan and the specification alone. Each row below is a fault that held f
 with the case that shows it, what the design does about it and the bench or recorded run that
 covers it. Figures name their run; all are schematic simulations unless a row says otherwise.
 
-The stress row is not met yet. Its figure is set by the internal stack nodes of the logic's kit
-cells (2.16 V at slow, 2.31 V at fast, VDDA 3.6 V), which the analog blocks cannot change, and a
-few analog devices still pass 1.98 V in the power-state transitions; signoff/pending lists them.
+The stress row is not met. In the last whole CI run it reads 2.31 to 2.48 V. The worst device is
+MP2 in the output stage as the amplifier wakes up with VDD (2.48 V at slow, VDDA 3.6 V), and at
+tt and fast the internal stack nodes of the logic's kit nor3 cells (2.31 to 2.33 V) are above it.
+signoff/pending lists every device over 1.98 V, and the attempts are recorded at the end.
 
 First review
 ------------
@@ -100,15 +101,16 @@ First review
      - blocks offset
      - Pair devices of 240 um2 each; fold sinks of 960 um2 and the summing mirror at L = 8 um.
        Every finger group carries its whole area in the kit's mismatch parameter
-     - offset bench, 30 samples at tt; the 200-sample mc-sweep is not built yet
+     - offset bench, 30 samples at tt; `make mc-sweep`, 200 samples at tt, mean plus three
+       sigma 15.4 mV (doc/mc_sweep.md)
    * - 11
      - A 16 um2 unit gives more than 1% unit sigma
      - 0.25 V overdrive: 1.17% at typical, about 1.5% at -40 C
      - costs margin on DNL
      - Unit source of 25 um2 (W 2.5, L 10), each its own instance; one cascode a line on the
        line's joined unit drains
-     - scratch run of 224 units, 2 seeds: 0.88 to 0.93% at tt and 1.03 to 1.09% at slow; the
-       dnl bench is not built yet
+     - dnl bench: 64 units at slow give 1.13 and 1.20 % (two seeds), and 200 model instances
+       a 99th-percentile DNL of 0.28 and 0.31 LSB against the 0.5 LSB row (CI run)
    * - 12
      - The high-range settling split was wrong
      - Slewing hands over at about 1 V, so 0.14 us slewing and 0.57 us linear at typical
@@ -121,7 +123,8 @@ First review
      - costs the 30-minute CI aim
      - The offset bench holds the switch lines with static kit drivers (about 3 s a sample);
        heavy benches use KLU
-     - one whole `signoff run` on 8 cores, time recorded in the README
+     - one whole CI run on 8 cores, 16.8 minutes with every bench, the model, the flow and the
+       planted faults, recorded in the README
 
 Second review
 -------------
@@ -145,7 +148,9 @@ Second review
        codes that differ in one line only (B0 to B4 from code 16, T1 to T7 in steps of 32)
      - project row line_weights (each line within 0.5 LSB of its weight, whole circuit, every
        corner); logic_codes bench runs all 256 codes, both ranges and a reset through the
-       transistor netlist; dac_lines bench checks each line of the DAC alone
+       transistor netlist; dac_lines bench checks each line of the DAC alone; the Icarus logic
+       bench checks all codes on both ranges, and its planted fault (T3 decoded as T4) gives 512
+       failures
    * - R2
      - The stability of the replica loops was never shown
      - A replica loop stable at the currents of codes 10 and 255 could oscillate at code 160

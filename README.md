@@ -28,9 +28,18 @@ On a machine with the SKY130 kit, ngspice and the sign-off tool (see Tools below
 
 Both set up a Python environment in build/venv first (numpy, matplotlib, pytest from PyPI).
 `make sim` defaults to RANGE=high STEP=10:255 CORNER=tt, prints the settling time (or, with CODE,
-the output voltage) and writes a plot under build/. The layout core has its own targets:
-`make layout` (Magic, writes build/gds/hensta_output.gds), `make drc`, `make lvs` and `make pex`
-(through the sign-off tool on signoff/hensta_output.toml), and `make doc/hensta_output_layout.png`.
+the output voltage) and writes a plot under build/. The other targets are below.
+
+| Target | What it does |
+|---|---|
+| layout | draws the output stage with Magic (build/gds/hensta_output.gds) |
+| drc, lvs, pex | the sign-off tool's checks of the drawn core (signoff/hensta_output.toml) |
+| model | compiles model/hensta.va with OpenVAF (build/model/hensta.osdi) |
+| linearity | the dnl bench at slow, prints dnl_p99_lsb and inl_p99_lsb and writes doc/linearity.png |
+| mc-sweep | the offset bench with 200 fixed-seed samples at tt, recorded in doc/mc_sweep.md |
+| datasheet | transfer, swing, settle and stability runs, and the datasheet's plots in doc/ |
+| stimulus | regenerates benches/stim/ |
+| doc/hensta_output_layout.png | the layout picture |
 
 ## Blocks
 
@@ -45,6 +54,23 @@ the output voltage) and writes a plot under build/. The layout core has its own 
 | hensta_divider | spice/hensta_divider.spice | VDD | Four 10 kOhm res_high_po segments, nfet tap switches, lead capacitor |
 
 spice/hensta.spice is the top level (hensta) and the analog core without the logic (hensta_core).
+
+The logic has its own testbenches in benches/logic/ (Icarus): a self-checking bench over all
+codes on both ranges with resets in between, and a reset test that fails on any unknown output.
+benches/flow.sh runs the kit's stock OpenROAD flow (sky130hd) on rtl/hensta_logic.sv with
+flow/config.mk and flow/hensta_logic.sdc, and reads setup and hold slack at the slow and fast
+corners with a 5 % derate (flow/final_sta.tcl).
+
+## Model
+
+model/hensta.va is a Verilog-A model of the whole DAC for system simulation in ngspice (load it
+with `pre_osdi build/model/hensta.osdi`). Its pins are D0 to D7, OUT and VDAC. VDAC is the
+DAC's transfer with each line's own error. OUT follows gain times VDAC plus the offset through a
+slew limit and a loop of crossover fc with a second pole set from the phase margin pm. It uses
+no events, because OpenVAF compiles cross, timer and transition but gives wrong results with
+them. The model bench (hensta/model.py) takes every parameter from block runs at its corner and
+compares the model's settling from code 10 to 255 and back on gain 4 with the transistors'.
+
 
 ## Layout core
 
@@ -77,8 +103,10 @@ fault in tests/faults/ draws MN2 without its deep n-well, which LVS catches.
 
 Every figure below comes from one whole CI run (`make test` on a clean clone: configurations
 hensta and hensta_output), with every block as its schematic except the output stage, which is
-simulated from its extracted layout. The worst corner is named. Rows in signoff/pending are not
-met yet; a row met with less than 15 % margin is marked thin.
+simulated from its extracted layout. The dnl rows come from the Verilog-A model with the unit
+sigma of a transistor Monte Carlo, and the logic rows from Icarus and the OpenROAD flow. The worst
+corner is named. Rows in signoff/pending are not met; a row met with less than 15 % margin is
+marked thin. doc/datasheet.md gives every row at each corner.
 
 | Row | Limit | Bench | Result | Worst at |
 |---|---|---|---|---|
@@ -90,8 +118,16 @@ met yet; a row met with less than 15 % margin is marked thin.
 | phase_margin | 45 deg | stability, 5 and 20 pF | 64.3 deg (64.3 to 86.8) | fast, gain 2, 20 pF |
 | stress | 1.98 V | stress | 2.48 V (open; 2.31 to 2.48) | slow, VDDA 3.6 V |
 | offset | +-25 mV | offset, 30 samples | 14.6 mV, mean plus three sigma (-9.4 to 14.6) | tt |
+| dnl | 0.5 LSB | dnl, 200 model instances | 0.31 LSB (0.28 and 0.31, two seeds) | slow |
+| inl_stretch | 1.0 LSB | dnl, 200 model instances | 0.36 LSB | slow |
 | power | 2.5 mW | power | 1.59 mW | tt, code 128, gain 4 |
 | startup | 10 us | startup, either supply first | 1.99 us | slow, VDD first |
+| model_agreement | 15 % | model | 3.46 % (3.29 to 3.46) | fast |
+| logic_bench | 0 | logic (Icarus) | 0 of 2075 checks | |
+| logic_reset | 0 | logic (Icarus) | 0 unknown outputs | |
+| flow_routing | 0 | flow (OpenROAD, sky130hd) | 0 violations | |
+| flow_setup | 0 ns | flow, 5 % derate | 7.25 ns | slow |
+| flow_hold | 0 ns | flow, 5 % derate | 0.095 ns | fast |
 | line_weights (project) | 0.5 LSB | transfer | 0.20 LSB | fast |
 | offset_corners (project) | +-25 mV | offset, 30 samples | 16.9 mV (13.3 mV at fast) | slow |
 | vmid_tracking (project) | 50 mV | stress | 41.5 mV | slow, VDDA 3.6 V |
@@ -103,48 +139,57 @@ met yet; a row met with less than 15 % margin is marked thin.
 | logic_spice_reset (project) | 0 | logic_codes | 0 | all corners |
 | replica_phase_margin (hensta_output) | 45 deg | output_loops, extracted | 59.0 deg (60.2 at tt, 61.3 at slow) | fast |
 
-hensta_output also passes DRC and LVS, and its planted layout fault is caught. The dnl,
-model_agreement, logic_bench, logic_reset and flow rows, the other three planted faults and the
-make targets model, linearity, datasheet and mc-sweep are not built yet; signoff/pending lists
-them. doc/crossings.md records the runs at the crossings of the specification's ranges.
+The hold slack at fast (0.095 ns) is the thinnest margin of the met rows. hensta_output also
+passes DRC and LVS. Four planted faults are caught in the same run, each a patch applied to a
+copy of the project: the Miller capacitor at a tenth of its width (phase_margin, -18.3 degrees),
+one unit source of T4 left out of the DAC (dnl, 1.21 LSB), the decoder giving T3 the function of
+T4 (logic_bench, 512 failures) and MN2 drawn without its deep n-well (LVS). The 200-sample offset
+record is in doc/mc_sweep.md, and doc/crossings.md records the runs at the crossings of the
+specification's ranges.
 
 ## CI time
 
-The last CI run took 20.4 minutes on 8 cores. Both configurations run side by side. The table
+The last CI run took 16.8 minutes on 8 cores. Both configurations run side by side. The table
 gives each bench's span from its first run's start to its last run's end, and the sum of its runs'
-durations, which were stretched by sharing the cores.
+durations, which were stretched by sharing the cores. The times are read from the run folders'
+file times.
 
 | Configuration | Bench | Runs | Span, min | Sum of runs, min |
 |---|---|---|---|---|
-| hensta | stress | 6 | 9.3 | 38.3 |
-| hensta | logic_codes | 6 | 7.8 | 36.6 |
-| hensta | settle | 7 | 19.8 | 20.0 |
-| hensta | offset | 90 | 13.2 | 19.6 |
-| hensta | transfer | 3 | 6.1 | 16.6 |
-| hensta | startup | 6 | 3.5 | 10.1 |
-| hensta | stability | 12 | 1.6 | 3.1 |
-| hensta | power | 1 | 1.3 | 1.3 |
-| hensta | dac_cell | 4 | 0.1 | 0.2 |
-| hensta_output | output_loops | 3 | 1.3 | 3.8 |
+| hensta | stress | 6 | 7.1 | 28.3 |
+| hensta | logic_codes | 6 | 6.0 | 27.2 |
+| hensta | settle | 7 | 10.6 | 14.7 |
+| hensta | offset | 90 | 11.6 | 13.6 |
+| hensta | transfer | 3 | 4.4 | 11.9 |
+| hensta | model | 3 | 3.7 | 10.3 |
+| hensta | startup | 6 | 2.4 | 7.2 |
+| hensta | flow | 1 | 2.4 | 2.4 |
+| hensta | stability | 12 | 1.2 | 2.3 |
+| hensta | dnl | 2 | 0.7 | 1.2 |
+| hensta | power | 1 | 0.9 | 0.9 |
+| hensta | dac_cell | 4 | 0.1 | 0.1 |
+| hensta | logic | 1 | under 0.1 | under 0.1 |
+| hensta | faults (three patched copies) | | 0.8 | |
+| hensta_output | output_loops | 3 | 0.7 | 1.9 |
 
 signoff starts the runs in the order of the rows, the locked file's first and then the project's
-own. The project rows' runs therefore start late: logic_codes at 10.5 minutes, and the one settle
-run of settle_low_hot_low_supply, queued behind the 60 offset samples of offset_corners, set the
-end at 19.8. logic_codes runs as two halves of the count (the rows' parameter part), 5.1 minutes
-each in a run alone against 9.9 minutes for the whole count. Every transistor-level run spends
-most of its time evaluating the devices, so the largest step was widened where no figure moved
-(transfer to 50 ns, start-up to 20 ns; at 200 ns the stress run read MP2's peak 21 mV low, so it
-stays at 50 ns), and each DAC line has one cascode instead of one a unit. The replica loop bench
-finds its gate voltages on a slow ramp in time: a DC sweep under the sign-off's HSPICE
-compatibility mode runs the whole operating-point ladder, gmin stepping included, at every point,
-which took 4 minutes a corner alone and 14 under load.
+own, and the last run (logic_codes) ended 16.0 minutes after CI started. logic_codes runs as two
+halves of the count (the rows' parameter part), 5.1 minutes each in a run alone against 9.9
+minutes for the whole count. Every transistor-level run spends most of its time evaluating the
+devices, so the largest step was widened where no figure moved (transfer to 50 ns, start-up to
+20 ns; at 200 ns the stress run read MP2's peak 21 mV low, so it stays at 50 ns), and each DAC
+line has one cascode instead of one a unit. The replica loop bench finds its gate voltages on a
+slow ramp in time: a DC sweep under the sign-off's HSPICE compatibility mode runs the whole
+operating-point ladder, gmin stepping included, at every point, which took 4 minutes a corner
+alone and 14 under load.
 
 ## Tools
 
 The sign-off command `signoff` is a tool this project needs: CI runs `signoff run` on each
 configuration in signoff/, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in signoff/pending with its reason. The project also
-needs ngspice 45, the sky130A kit under $PDK_ROOT, Magic and KLayout, Python 3 with venv, and make.
+needs ngspice 45, the sky130A kit under $PDK_ROOT, Magic and KLayout, OpenVAF, Icarus Verilog,
+Yosys and OpenROAD-flow-scripts at $FLOW_HOME, Python 3 with venv, and make.
 
 ## Layout of the repository
 
@@ -152,9 +197,11 @@ needs ngspice 45, the sky130A kit under $PDK_ROOT, Magic and KLayout, Python 3 w
 |---|---|
 | spice/ | one subcircuit a block, and the top level |
 | rtl/, scripts/ | the logic in SystemVerilog and the generator of its kit-cell netlist |
+| model/ | the Verilog-A model |
 | layout/ | the Magic script that draws the output stage from its netlist |
-| benches/ | ngspice decks, one a bench; benches/stim/ is generated by `make stimulus` |
-| hensta/ | Python: stimulus, settling, transfer, stress and `make sim` |
+| benches/ | ngspice decks, one a bench; benches/stim/ is generated by `make stimulus`; benches/logic/ holds the Icarus testbenches, and logic.sh and flow.sh run them and the flow |
+| flow/ | the OpenROAD flow's design configuration, constraints and the derated timing script |
+| hensta/ | Python: stimulus, measurements, the model and dnl benches, `make sim`, the datasheet's plots |
 | tests/ | pytest on known waveforms in tests/cases/; tests/faults/ holds the planted faults |
 | signoff/ | the configurations (hensta, and hensta_output for the drawn core), the locked limits and the pending list |
-| doc/ | design review table, failure log, crossings and the layout picture (generated by make) |
+| doc/ | datasheet, design review, failure log, crossings, the offset record and the plots (generated by make) |

@@ -1,0 +1,177 @@
+# Hensta datasheet
+
+Hensta is an 8-bit voltage-output DAC for a SKY130 microcontroller. A current-steering DAC of 255
+pfet_01v8 units on VDD makes 0 to 0.65 V across a res_high_po load. A two-stage Miller amplifier
+and a stacked push-pull output stage on VDDA then drive the pin with a gain of 2 (0 to 1.3 V) or
+4 (0 to 2.6 V). Only 1.8 V devices are used. Every device that touches VDDA sits in a two-high
+stack whose middle node is held near VDDA/2 by dynamic bias, so that no device should see more
+than its 1.98 V rating. The stress row is not met yet (see Results).
+
+The code is registered on the rising edge of CLK. The three MSBs are decoded to seven
+thermometer lines ahead of the register and the five LSBs drive binary lines, so every switch
+line comes straight from a flop.
+
+## Pins
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| VDD | supply | 1.7 to 1.9 V | logic, DAC, amplifier input stage |
+| VDDA | supply | 3.0 to 3.6 V | amplifier second stage, output stage, ladder |
+| VSS | ground | | |
+| IREF | input | VDD | bias current into the pin, 10 uA nominal |
+| CLK | input | VDD | registers CODE and RANGE on its rising edge |
+| RST_N | input | VDD | asynchronous reset, active low: code 0, gain 2 |
+| CODE0 to CODE7 | input | VDD | code, CODE7 is the MSB |
+| RANGE | input | VDD | 0 selects gain 2 (0 to 1.3 V), 1 selects gain 4 (0 to 2.6 V) |
+| OUT | output | VDDA | DAC output, for up to 20 pF in parallel with 10 kOhm |
+
+## Operating conditions
+
+| Quantity | Min | Typical | Max |
+|---|---|---|---|
+| VDD | 1.7 V | 1.8 V | 1.9 V |
+| VDDA | 3.0 V | 3.3 V | 3.6 V |
+| Temperature | -40 C | 27 C | 85 C |
+| IREF | | 10 uA | |
+| Load | | 10 kOhm in parallel with 5 to 20 pF | |
+| CLK | | | 50 MHz (the logic's timing closure) |
+
+The sign-off corners are tt (tt, 1.8 V, 3.3 V, 27 C), slow (ss, 1.7 V, 3.0 V, -40 C, resistors
+and capacitors high) and fast (ff, 1.9 V, 3.6 V, 85 C, low).
+
+## Results
+
+Every figure below comes from one whole CI run (`make test` on a clean clone), except where a
+row names another run. "Schematic" means every block as its SPICE netlist with junction areas,
+except the output stage, which is simulated from its extracted layout. "Model" figures come from
+the Verilog-A model with parameters taken from the schematic at that corner. Each cell holds the
+worst value over the row's parameters at that corner (load, gain, VDDA, samples).
+
+| Row | Limit | tt | slow | fast | Bench | Source |
+|---|---|---|---|---|---|---|
+| Transfer error, typical | 2 LSB | 1.67 LSB | | | transfer | schematic |
+| Transfer error, corners | 4 LSB | 1.67 LSB | 1.69 LSB | 1.81 LSB | transfer | schematic |
+| Line weights | 0.5 LSB | 0.18 LSB | 0.17 LSB | 0.20 LSB | transfer | schematic |
+| Settling, high range (10 to 255 and back) | 1.0 us | 0.369 us | 0.465 us | 0.271 us | settle, gain 4 | schematic |
+| Settling, low range | 0.5 us | 0.158 us | 0.234 us | 0.189 us | settle, gain 2 | schematic |
+| Settling, low range at 1.7 V, 3.0 V, 85 C | 0.5 us | | | 0.192 us | settle, gain 2 | schematic |
+| Tail ratio of the two high-range steps | 1.25 | 1.19 | 1.20 | 1.27, open | settle, gain 4 | schematic |
+| Phase margin, 5 and 20 pF | 45 deg | 70.3 deg | 76.0 deg | 64.3 deg | stability | schematic |
+| Replica loop phase margin | 45 deg | 60.2 deg | 61.3 deg | 59.0 deg | output_loops | extracted |
+| Offset, mean plus or minus three sigma of 30 samples | 25 mV | -9.4 to 14.6 mV | -9.8 to 16.9 mV | -9.1 to 13.3 mV | offset | schematic |
+| Offset, 200 samples (mc-sweep) | 25 mV | -9.7 to 15.4 mV | | | offset | schematic |
+| DNL, 99th percentile of 200 instances | 0.5 LSB | | 0.31 LSB | | dnl | model |
+| INL, 99th percentile of 200 instances (stretch) | 1.0 LSB | | 0.36 LSB | | dnl | model |
+| Model against transistors, settling | 15 % | 3.4 % | 3.3 % | 3.5 % | model | model and schematic |
+| Start-up, either supply first | 10 us | 1.90 us | 1.99 us | 1.80 us | startup | schematic |
+| Largest voltage across a device | 1.98 V | 2.33 V, open | 2.48 V, open | 2.31 V, open | stress | schematic |
+| VMID against VDDA/2 | 50 mV | 20.2 mV | 41.5 mV | 16.5 mV | stress | schematic |
+| DAC cell margin above saturation | 50 mV | 325 mV | 199 mV (235 mV at 85 C) | 288 mV | dac_cell | schematic |
+| Power, code 128, gain 4 | 2.5 mW | 1.59 mW | | | power | schematic |
+| Logic bench and reset test | 0 failures | 0 | | | logic | RTL |
+| Logic netlist over all codes and reset | 0 failures | 0 | 0 | 0 | logic_codes | schematic |
+| Routed logic, violations | 0 | 0 | | | flow | routed |
+| Routed logic, setup slack, 5 % derate | 0 ns | | 7.25 ns | 9.03 ns | flow | routed |
+| Routed logic, hold slack, 5 % derate | 0 ns | | 0.163 ns | 0.095 ns | flow | routed |
+
+The slow corner's unit-cell sigma in the dnl bench is 1.13 to 1.20 % (64 cells, two seeds). Two
+rows are open. The stress row fails at every corner. At slow the worst device is MP2 in the
+output stage as the amplifier wakes up with VDD, and at tt and fast it is an internal node of a
+kit nor3 cell in the logic. The tail ratio is over its limit at fast, where the falling tail
+toward code 10 is the longer because MN1 and MN2 sit in triode near 0.1 V. Both are explained in
+doc/design_review.rst and listed in signoff/pending.
+
+## Model
+
+model/hensta.va (module hensta_model, pins D0 to D7, OUT and VDAC) is the model for system
+simulation. The model bench sets its parameters from block runs of the schematic at each corner,
+and these are the values it took in the CI run. The line errors are all under 0.002 % without
+mismatch, so they are left out here. The rising step takes its loop at code 251 and the falling
+step at code 14, where each step's tail begins.
+
+| Parameter | tt | slow | fast |
+|---|---|---|---|
+| vunit (one LSB at VDAC) | 2.554 mV | 2.554 mV | 2.556 mV |
+| gain_err | -0.054 % | -0.059 % | -0.049 % |
+| offset (at OUT) | 2.32 mV | 3.18 mV | 1.89 mV |
+| slew_rate, rising | 13.6 V/us | 11.0 V/us | 17.3 V/us |
+| slew_rate, falling | 14.5 V/us | 11.7 V/us | 18.4 V/us |
+| fc at code 251 | 2.72 MHz | 2.32 MHz | 3.30 MHz |
+| pm at code 251 | 82.2 deg | 85.5 deg | 78.0 deg |
+| fc at code 14 | 2.70 MHz | 2.37 MHz | 3.10 MHz |
+| pm at code 14 | 80.5 deg | 83.9 deg | 76.9 deg |
+| Settling 10 to 255, model and transistors | 0.382, 0.369 us | 0.480, 0.465 us | 0.280, 0.271 us |
+| Settling 255 to 10, model and transistors | 0.364, 0.365 us | 0.454, 0.462 us | 0.274, 0.267 us |
+
+For random line errors, give each line an error drawn with a sigma of 1.2 % divided by the
+square root of its unit count (the dnl bench's unit sigma at slow).
+
+## Curves
+
+![Transfer error](transfer_error.png)
+
+Transfer error at OUT against the ideal line, in LSB of the range, at the transfer bench's codes
+at tt, slow and fast (schematic, output stage extracted; `make datasheet`).
+
+![INL and DNL](linearity.png)
+
+INL and DNL of the 200 model instances of the dnl bench at slow (model; `make linearity`).
+
+![Settling](settling.png)
+
+Settling from code 10 to 255 and back on gain 4 at tt with 20 pF and 10 kOhm, with the 5 mV band
+and the settling time marked (schematic, output stage extracted; `make datasheet`).
+
+![Loop gain](loop_gain.png)
+
+Loop gain at FB by Tian's method at code 128, gain 4, 20 pF and 10 kOhm at tt (schematic, output
+stage extracted; `make datasheet`).
+
+![Layout core](hensta_output_layout.png)
+
+The drawn output stage and its dynamic bias (`make doc/hensta_output_layout.png`).
+
+## Output range
+
+The output range was measured with the swing bench (`signoff sim signoff/hensta.toml swing`
+at each corner, schematic with the output stage extracted, 10 kOhm load). It holds the code
+lines at code 0 on gain 2 and at code 255 on gain 4. The stage was not driven past code 255, so
+the top row is the range the codes reach and not the stage's own limit.
+
+| | tt | slow | fast |
+|---|---|---|---|
+| OUT at code 0, gain 2 | 12.6 mV | 4.9 mV | 30.0 mV |
+| OUT at code 255, gain 4 | 2.606 V | 2.606 V | 2.608 V |
+| VDDA minus OUT at code 255 | 0.694 V | 0.394 V | 0.992 V |
+
+Near 0 V the output does not reach the ideal 0 V. With the 10 kOhm load the last few
+microamperes that the P side of the output stage keeps flowing set the floor, which is highest at
+fast (30 mV, 1.2 LSB of the low range).
+
+## Power
+
+At tt, code 128 on gain 4 with 10 kOhm and 20 pF, Hensta takes 1.59 mW (power bench, CI run,
+schematic). VDD supplies 186 uA (0.335 mW) and VDDA 379 uA (1.25 mW), of which 131 uA flows into
+the 10 kOhm load at OUT = 1.31 V.
+
+## Area
+
+Only the output stage and its dynamic bias are drawn. Its layout covers 26,150 um2 (the area
+figure of signoff/hensta_output.toml in the CI run). The other blocks are estimated by
+hensta/area.py, which adds up each device's footprint from the netlists before any routing.
+
+| Block | Area, um2 | Source |
+|---|---|---|
+| hensta_output | 26,150 | drawn |
+| hensta_amp | 17,746 | device estimate |
+| hensta_dac | 13,251 | device estimate |
+| hensta_ladder | 9,040 | device estimate |
+| hensta_bias | 4,228 | device estimate |
+| hensta_divider | 796 | device estimate |
+| hensta_logic | 2,308 | routed by the flow in the CI run (48 by 48 um die, 121 instances of 1,302 um2) |
+
+The same estimate gives the output stage 6,602 um2, so the drawn core came out about four times
+its device area, mostly in the routing channel. With that factor the analog blocks not yet
+drawn would take about 0.18 mm2 and the whole IP about 0.21 mm2, well over the 0.06 mm2 the plan
+allows. The area budget is not
+met and will need a denser floorplan than the output stage's two rows and channel.
