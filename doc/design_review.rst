@@ -193,11 +193,11 @@ from its extracted layout, unless a row says schematic.
      - Slow, step 10 to 255: rising tail 0.29 us against 0.13 us falling
      - blocks settle_high
      - The wider loop took the rising tail at slow from 0.29 us to 0.06 us, within 2 % of the
-       falling one there. At fast the falling tail toward code 10 is now the longer (ratio 1.63),
-       so the project row stays open. The same loss of gain sets it at the other end of the range:
-       at code 10 on gain 4 (OUT near 0.1 V) MN1 and MN2 share 0.1 V and sit in triode, and the
-       loop gain at fast falls to 43.5 dB with a 2.57 MHz crossover, against 62.8 dB and 3.30 MHz
-       at code 255 (scratch stability runs at those codes, extracted core)
+       falling one there. At fast the falling tail toward code 10 became the longer, because at
+       code 10 on gain 4 (OUT near 0.1 V) MN1 and MN2 share 0.1 V and sit in triode, and the loop
+       gain at fast falls to 43.5 dB with a 2.57 MHz crossover, against 62.8 dB and 3.30 MHz at
+       code 255 (scratch stability runs at those codes, extracted core). The fold-sink filter at
+       200 kOhm brought the ratio at fast to 1.14 (see the record of the tail ratio below)
      - settle bench prints both tails; project row settle_tails (at most 1.25)
    * - 16
      - The following clamps' wells sat on XP and XN
@@ -630,3 +630,48 @@ analog one at every corner (MP2 2.48 V at slow on VDDA 3.6 V, 2.36 V on 3.0 V, 2
 end of the last VDDA ramp (2.02 V, fast) and the logic's nor3 stack nodes (2.31 V at fast, 2.33 V
 at tt). No amplifier device passes 1.98 V in any of the six runs except MKA, so MC1, MSCB, MAP and
 MSB are mended.
+
+Tail ratio at fast
+------------------
+
+The project row settle_tails compares the tail time constants of the rising and falling steps
+between codes 10 and 255 on gain 4 (8 bands down to one). It was open at fast only. Each figure
+is from the settle bench at fast on gain 4 with the output stage extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Rising tail
+     - Falling tail
+     - Ratio
+     - Run
+   * - Miller capacitor about 1 pF, no fold-sink filter
+     - 
+     - 
+     - 1.63
+     - whole run of the first review of the cut
+   * - Fold-sink filter of 50 kOhm (offset attempt 4)
+     - 26.3 ns
+     - 33.4 ns
+     - 1.27
+     - CI run before this change
+   * - Fold-sink filter of 100 kOhm
+     - 28.4 ns
+     - 33.8 ns
+     - 1.19
+     - scratch run
+   * - Fold-sink filter of 200 kOhm
+     - 29.8 ns
+     - 34.0 ns
+     - 1.14
+     - scratch run
+
+The falling tail hardly moves with the filter. What changes is the rising one: with less of the
+fold nodes' kick reaching IREF, and through IDAC reaching VDAC, the rising step no longer gets a
+push from its reference at the end of its slew. With 200 kOhm the scratch runs gave 1.035 at slow
+and 1.04 at tt. The costs were measured in the same scratch copy: settle_high at slow went from
+0.465 to 0.488 us, start-up at slow with VDDA first from 1.96 to 3.59 us, MP2's peak in the stress
+run at slow on VDDA 3.6 V from 2.480 to 2.489 V with no other device over 1.9 V changed, and the
+worst phase margin (fast, gain 2, 20 pF) stayed at 64.2 degrees. Every one of those rows keeps
+more than 15 % margin, so the design takes the 200 kOhm filter.

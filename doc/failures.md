@@ -55,7 +55,7 @@ Each entry is a failure met while building Hensta, with its cause and the fix.
 - **Larger fold cascodes moved the offset.** At four times the area they sat lower on the fold nodes and moved the nominal offset at slow from 0.9 to 3.9 mV at the output. They stay at W 10 L 0.5 m 2.
 - **The longer input pair cost phase margin.** L 1 instead of 0.5 (for offset) cost about 5.6 degrees on gain 2 with 20 pF at fast. The Miller capacitor went from 0.8 to about 1 pF, which gives 56.6 degrees there and 2.1 MHz gain-4 crossover at slow.
 - **A longer summing mirror made the loop ring.** At W 20 L 12 (for offset) PD's pole fell, the gain-2 step at fast undershot by 30 mV on the way down and settled in 0.53 us against the 0.5 us limit. Back at L 8 it settles in 0.26 us; W 10 L 8 keeps that pole with half the area (0.21 us).
-- **The fold sinks kicked IREF in full-scale steps.** While the loop slews, both fold nodes rise by about 25 mV, and the sinks, close to the triode edge, coupled that into IREF (1.7 mV at slow). IDAC followed through the DAC reference sink, so VDAC overshot and then sagged by about 1.5 mV, recovering over a microsecond, and OUT followed it. With the pair's degeneration halved for offset the slew took longer, and the rising gain-4 step at slow left the 5 mV band at 0.91 us (it was 0.44 us before, 1.1 mV inside the band). The fold sinks now take their gate from VBN through a poly resistor, so the kick stays mostly on their own gates, where the fold takes it as common mode. At 200 kOhm IREF moved 0.03 mV and the step settled in 0.49 us (settle bench with internal nodes saved, slow, gain 4), but the sinks lagged IREF by about 2.7 us and start-up with VDDA first took 2.85 us instead of 1.98 us at slow. At 50 kOhm the step settles in 0.465 us and start-up takes 1.99 us at slow.
+- **The fold sinks kicked IREF in full-scale steps.** While the loop slews, both fold nodes rise by about 25 mV, and the sinks, close to the triode edge, coupled that into IREF (1.7 mV at slow). IDAC followed through the DAC reference sink, so VDAC overshot and then sagged by about 1.5 mV, recovering over a microsecond, and OUT followed it. With the pair's degeneration halved for offset the slew took longer, and the rising gain-4 step at slow left the 5 mV band at 0.91 us (it was 0.44 us before, 1.1 mV inside the band). The fold sinks now take their gate from VBN through a poly resistor, so the kick stays mostly on their own gates, where the fold takes it as common mode. At 200 kOhm IREF moved 0.03 mV and the step settled in 0.49 us (settle bench with internal nodes saved, slow, gain 4), but the sinks lagged IREF by about 2.7 us and start-up with VDDA first took 2.85 us instead of 1.98 us at slow. At 50 kOhm the step settles in 0.465 us and start-up takes 1.99 us at slow. The filter went back to 200 kOhm later, because at 50 kOhm the rest of the kick shortened the rising tail at fast and left the tail ratio at 1.27.
 - **Trapezoidal ringing in the stress run.** A flop's internal node showed 2.4 V and a cascode node 3.7 V for single time steps at clock edges and ramps. The power-state benches use Gear integration, which removed both.
 - **Sinks pulled GP down with VDD off.** With IREF on and VDD still down, the VAP chain's sink conducted while the summing mirror had no current, so MAP pulled GP down, MP1 turned on and OUT rose to 3.5 V. Every VDDA-side sink in the amplifier now has a VBNC cascode and stops while VDD is down.
 - **The GP clamp's comparator node fell to VSS.** Below the 1 mA knee the sink wins and pulled KP, MPS's drain, to VSS (3.6 V across MPS). An nfet from VDDA with its gate at VCN now floors KP at VCN - Vth.
