@@ -6,8 +6,8 @@ from the plan and the specification alone. Each row below is a fault that held f
 with the case that shows it, what the design does about it and the bench or recorded run that
 covers it. Figures name their run; all are schematic simulations unless a row says otherwise.
 
-The stress row is not met. In the last whole CI run it reads 2.31 to 2.48 V. The worst device is
-MP2 in the output stage as the amplifier wakes up with VDD (2.48 V at slow, VDDA 3.6 V), and at
+The stress row is not met. In the last whole CI run it reads 2.31 to 2.49 V. The worst device is
+MP2 in the output stage as the amplifier wakes up with VDD (2.49 V at slow, VDDA 3.6 V), and at
 tt and fast the internal stack nodes of the logic's kit nor3 cells (2.31 to 2.33 V) are above it.
 signoff/pending lists every device over 1.98 V, and the attempts are recorded at the end.
 
@@ -123,7 +123,7 @@ First review
      - costs the 30-minute CI aim
      - The offset bench holds the switch lines with static kit drivers (about 3 s a sample);
        heavy benches use KLU
-     - one whole CI run on 8 cores, 16.8 minutes with every bench, the model, the flow and the
+     - one whole CI run on 8 cores, 16.0 minutes with every bench, the model, the flow and the
        planted faults, recorded in the README
 
 Second review

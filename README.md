@@ -112,17 +112,17 @@ marked thin. doc/datasheet.md gives every row at each corner.
 |---|---|---|---|---|
 | function_typical | 2 LSB | transfer | 1.67 LSB | tt |
 | function_corners | 4 LSB | transfer | 1.81 LSB (1.67 to 1.81) | fast |
-| settle_high | 1.0 us | settle, gain 4 | 0.465 us (0.271 to 0.465) | slow |
-| settle_low | 0.5 us | settle, gain 2 | 0.234 us (0.158 to 0.234) | slow |
-| settle_high_stretch | 0.6 us | settle, gain 4 | 0.465 us | slow |
-| phase_margin | 45 deg | stability, 5 and 20 pF | 64.3 deg (64.3 to 86.8) | fast, gain 2, 20 pF |
-| stress | 1.98 V | stress | 2.48 V (open; 2.31 to 2.48) | slow, VDDA 3.6 V |
+| settle_high | 1.0 us | settle, gain 4 | 0.488 us (0.279 to 0.488) | slow |
+| settle_low | 0.5 us | settle, gain 2 | 0.241 us (0.159 to 0.241) | slow |
+| settle_high_stretch | 0.6 us | settle, gain 4 | 0.488 us | slow |
+| phase_margin | 45 deg | stability, 5 and 20 pF | 64.2 deg (64.2 to 86.8) | fast, gain 2, 20 pF |
+| stress | 1.98 V | stress | 2.49 V (open; 2.31 to 2.49) | slow, VDDA 3.6 V |
 | offset | +-25 mV | offset, 30 samples | 14.6 mV, mean plus three sigma (-9.4 to 14.6) | tt |
 | dnl | 0.5 LSB | dnl, 200 model instances | 0.31 LSB (0.28 and 0.31, two seeds) | slow |
 | inl_stretch | 1.0 LSB | dnl, 200 model instances | 0.36 LSB | slow |
 | power | 2.5 mW | power | 1.59 mW | tt, code 128, gain 4 |
-| startup | 10 us | startup, either supply first | 1.99 us | slow, VDD first |
-| model_agreement | 15 % | model | 3.46 % (3.29 to 3.46) | fast |
+| startup | 10 us | startup, either supply first | 3.59 us | slow, VDDA first |
+| model_agreement | 15 % | model | 2.22 % (1.16 to 2.22) | slow |
 | logic_bench | 0 | logic (Icarus) | 0 of 2075 checks | |
 | logic_reset | 0 | logic (Icarus) | 0 unknown outputs | |
 | flow_routing | 0 | flow (OpenROAD, sky130hd) | 0 violations | |
@@ -131,15 +131,16 @@ marked thin. doc/datasheet.md gives every row at each corner.
 | line_weights (project) | 0.5 LSB | transfer | 0.20 LSB | fast |
 | offset_corners (project) | +-25 mV | offset, 30 samples | 16.9 mV (13.3 mV at fast) | slow |
 | vmid_tracking (project) | 50 mV | stress | 41.5 mV | slow, VDDA 3.6 V |
-| settle_low_hot_low_supply (project) | 0.5 us | settle, gain 2 | 0.192 us | fast, 1.7 V, 3.0 V |
-| settle_tails (project) | 1.25 | settle, gain 4 | 1.27 (open; 1.19 at tt, 1.20 at slow) | fast |
+| settle_low_hot_low_supply (project) | 0.5 us | settle, gain 2 | 0.191 us | fast, 1.7 V, 3.0 V |
+| settle_tails (project) | 1.25 | settle, gain 4 | 1.14 (1.04 at tt, 1.035 at slow), thin | fast |
 | dac_headroom (project) | 50 mV | dac_cell | 199 mV | slow |
 | dac_headroom_hot (project) | 50 mV | dac_cell | 235 mV | slow at 85 C |
 | logic_spice_codes (project) | 0 | logic_codes | 0 | all corners |
 | logic_spice_reset (project) | 0 | logic_codes | 0 | all corners |
 | replica_phase_margin (hensta_output) | 45 deg | output_loops, extracted | 59.0 deg (60.2 at tt, 61.3 at slow) | fast |
 
-The hold slack at fast (0.095 ns) is the thinnest margin of the met rows. hensta_output also
+The hold slack at fast (0.095 ns) and the tail ratio at fast are the thinnest margins of the met
+rows. hensta_output also
 passes DRC and LVS. Four planted faults are caught in the same run, each a patch applied to a
 copy of the project: the Miller capacitor at a tenth of its width (phase_margin, -18.3 degrees),
 one unit source of T4 left out of the DAC (dnl, 1.21 LSB), the decoder giving T3 the function of
@@ -149,31 +150,31 @@ specification's ranges.
 
 ## CI time
 
-The last CI run took 16.8 minutes on 8 cores. Both configurations run side by side. The table
+The last CI run took 16.0 minutes on 8 cores. Both configurations run side by side. The table
 gives each bench's span from its first run's start to its last run's end, and the sum of its runs'
 durations, which were stretched by sharing the cores. The times are read from the run folders'
 file times.
 
 | Configuration | Bench | Runs | Span, min | Sum of runs, min |
 |---|---|---|---|---|
-| hensta | stress | 6 | 7.1 | 28.3 |
-| hensta | logic_codes | 6 | 6.0 | 27.2 |
-| hensta | settle | 7 | 10.6 | 14.7 |
-| hensta | offset | 90 | 11.6 | 13.6 |
-| hensta | transfer | 3 | 4.4 | 11.9 |
-| hensta | model | 3 | 3.7 | 10.3 |
-| hensta | startup | 6 | 2.4 | 7.2 |
-| hensta | flow | 1 | 2.4 | 2.4 |
-| hensta | stability | 12 | 1.2 | 2.3 |
-| hensta | dnl | 2 | 0.7 | 1.2 |
+| hensta | stress | 6 | 6.6 | 25.9 |
+| hensta | logic_codes | 6 | 5.2 | 23.1 |
+| hensta | settle | 7 | 10.1 | 16.7 |
+| hensta | offset | 90 | 10.2 | 12.5 |
+| hensta | transfer | 3 | 3.9 | 10.7 |
+| hensta | model | 3 | 3.3 | 9.4 |
+| hensta | startup | 6 | 2.0 | 6.2 |
+| hensta | flow | 1 | 2.2 | 2.2 |
+| hensta | stability | 12 | 1.0 | 1.9 |
 | hensta | power | 1 | 0.9 | 0.9 |
+| hensta | dnl | 2 | 0.5 | 0.9 |
 | hensta | dac_cell | 4 | 0.1 | 0.1 |
 | hensta | logic | 1 | under 0.1 | under 0.1 |
-| hensta | faults (three patched copies) | | 0.8 | |
-| hensta_output | output_loops | 3 | 0.7 | 1.9 |
+| hensta | faults (three patched copies) | | 1.0 | |
+| hensta_output | output_loops | 3 | 1.1 | 2.9 |
 
 signoff starts the runs in the order of the rows, the locked file's first and then the project's
-own, and the last run (logic_codes) ended 16.0 minutes after CI started. logic_codes runs as two
+own, and the last run (logic_codes) ended 15.0 minutes after CI started. logic_codes runs as two
 halves of the count (the rows' parameter part), 5.1 minutes each in a run alone against 9.9
 minutes for the whole count. Every transistor-level run spends most of its time evaluating the
 devices, so the largest step was widened where no figure moved (transfer to 50 ns, start-up to

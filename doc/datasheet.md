@@ -51,21 +51,21 @@ worst value over the row's parameters at that corner (load, gain, VDDA, samples)
 |---|---|---|---|---|---|---|
 | Transfer error, typical | 2 LSB | 1.67 LSB | | | transfer | schematic |
 | Transfer error, corners | 4 LSB | 1.67 LSB | 1.69 LSB | 1.81 LSB | transfer | schematic |
-| Line weights | 0.5 LSB | 0.18 LSB | 0.17 LSB | 0.20 LSB | transfer | schematic |
-| Settling, high range (10 to 255 and back) | 1.0 us | 0.369 us | 0.465 us | 0.271 us | settle, gain 4 | schematic |
-| Settling, low range | 0.5 us | 0.158 us | 0.234 us | 0.189 us | settle, gain 2 | schematic |
-| Settling, low range at 1.7 V, 3.0 V, 85 C | 0.5 us | | | 0.192 us | settle, gain 2 | schematic |
-| Tail ratio of the two high-range steps | 1.25 | 1.19 | 1.20 | 1.27, open | settle, gain 4 | schematic |
-| Phase margin, 5 and 20 pF | 45 deg | 70.3 deg | 76.0 deg | 64.3 deg | stability | schematic |
+| Line weights | 0.5 LSB | 0.17 LSB | 0.17 LSB | 0.20 LSB | transfer | schematic |
+| Settling, high range (10 to 255 and back) | 1.0 us | 0.385 us | 0.488 us | 0.279 us | settle, gain 4 | schematic |
+| Settling, low range | 0.5 us | 0.159 us | 0.241 us | 0.188 us | settle, gain 2 | schematic |
+| Settling, low range at 1.7 V, 3.0 V, 85 C | 0.5 us | | | 0.191 us | settle, gain 2 | schematic |
+| Tail ratio of the two high-range steps | 1.25 | 1.04 | 1.035 | 1.14 | settle, gain 4 | schematic |
+| Phase margin, 5 and 20 pF | 45 deg | 70.3 deg | 75.9 deg | 64.2 deg | stability | schematic |
 | Replica loop phase margin | 45 deg | 60.2 deg | 61.3 deg | 59.0 deg | output_loops | extracted |
 | Offset, mean plus or minus three sigma of 30 samples | 25 mV | -9.4 to 14.6 mV | -9.8 to 16.9 mV | -9.1 to 13.3 mV | offset | schematic |
 | Offset, 200 samples (mc-sweep) | 25 mV | -9.7 to 15.4 mV | | | offset | schematic |
 | DNL, 99th percentile of 200 instances | 0.5 LSB | | 0.31 LSB | | dnl | model |
 | INL, 99th percentile of 200 instances (stretch) | 1.0 LSB | | 0.36 LSB | | dnl | model |
-| Model against transistors, settling | 15 % | 3.4 % | 3.3 % | 3.5 % | model | model and schematic |
-| Start-up, either supply first | 10 us | 1.90 us | 1.99 us | 1.80 us | startup | schematic |
-| Largest voltage across a device | 1.98 V | 2.33 V, open | 2.48 V, open | 2.31 V, open | stress | schematic |
-| VMID against VDDA/2 | 50 mV | 20.2 mV | 41.5 mV | 16.5 mV | stress | schematic |
+| Model against transistors, settling | 15 % | 1.2 % | 2.2 % | 1.9 % | model | model and schematic |
+| Start-up, either supply first | 10 us | 2.65 us | 3.59 us | 1.80 us | startup | schematic |
+| Largest voltage across a device | 1.98 V | 2.33 V, open | 2.49 V, open | 2.31 V, open | stress | schematic |
+| VMID against VDDA/2 | 50 mV | 20.9 mV | 41.5 mV | 16.6 mV | stress | schematic |
 | DAC cell margin above saturation | 50 mV | 325 mV | 199 mV (235 mV at 85 C) | 288 mV | dac_cell | schematic |
 | Power, code 128, gain 4 | 2.5 mW | 1.59 mW | | | power | schematic |
 | Logic bench and reset test | 0 failures | 0 | | | logic | RTL |
@@ -74,12 +74,12 @@ worst value over the row's parameters at that corner (load, gain, VDDA, samples)
 | Routed logic, setup slack, 5 % derate | 0 ns | | 7.25 ns | 9.03 ns | flow | routed |
 | Routed logic, hold slack, 5 % derate | 0 ns | | 0.163 ns | 0.095 ns | flow | routed |
 
-The slow corner's unit-cell sigma in the dnl bench is 1.13 to 1.20 % (64 cells, two seeds). Two
-rows are open. The stress row fails at every corner. At slow the worst device is MP2 in the
-output stage as the amplifier wakes up with VDD, and at tt and fast it is an internal node of a
-kit nor3 cell in the logic. The tail ratio is over its limit at fast, where the falling tail
-toward code 10 is the longer because MN1 and MN2 sit in triode near 0.1 V. Both are explained in
-doc/design_review.rst and listed in signoff/pending.
+The slow corner's unit-cell sigma in the dnl bench is 1.13 to 1.20 % (64 cells, two seeds). One
+row is open. The stress row fails at every corner. At slow the worst device is MP2 in the output
+stage as the amplifier wakes up with VDD, and at tt and fast it is an internal node of a kit nor3
+cell in the logic. doc/design_review.rst records the attempts, and signoff/pending lists every
+device over the rating. Start-up is slowest with VDDA first, because the fold sinks follow IREF
+through a 200 kOhm gate filter.
 
 ## Model
 
@@ -96,12 +96,12 @@ step at code 14, where each step's tail begins.
 | offset (at OUT) | 2.32 mV | 3.18 mV | 1.89 mV |
 | slew_rate, rising | 13.6 V/us | 11.0 V/us | 17.3 V/us |
 | slew_rate, falling | 14.5 V/us | 11.7 V/us | 18.4 V/us |
-| fc at code 251 | 2.72 MHz | 2.32 MHz | 3.30 MHz |
+| fc at code 251 | 2.73 MHz | 2.32 MHz | 3.31 MHz |
 | pm at code 251 | 82.2 deg | 85.5 deg | 78.0 deg |
 | fc at code 14 | 2.70 MHz | 2.37 MHz | 3.10 MHz |
 | pm at code 14 | 80.5 deg | 83.9 deg | 76.9 deg |
-| Settling 10 to 255, model and transistors | 0.382, 0.369 us | 0.480, 0.465 us | 0.280, 0.271 us |
-| Settling 255 to 10, model and transistors | 0.364, 0.365 us | 0.454, 0.462 us | 0.274, 0.267 us |
+| Settling 10 to 255, model and transistors | 0.381, 0.385 us | 0.480, 0.488 us | 0.280, 0.279 us |
+| Settling 255 to 10, model and transistors | 0.363, 0.366 us | 0.453, 0.464 us | 0.273, 0.268 us |
 
 For random line errors, give each line an error drawn with a sigma of 1.2 % divided by the
 square root of its unit count (the dnl bench's unit sigma at slow).
@@ -163,7 +163,7 @@ hensta/area.py, which adds up each device's footprint from the netlists before a
 | Block | Area, um2 | Source |
 |---|---|---|
 | hensta_output | 26,150 | drawn |
-| hensta_amp | 17,746 | device estimate |
+| hensta_amp | 17,949 | device estimate |
 | hensta_dac | 13,251 | device estimate |
 | hensta_ladder | 9,040 | device estimate |
 | hensta_bias | 4,228 | device estimate |
