@@ -186,7 +186,7 @@ from its extracted layout, unless a row says schematic.
        was halved for offset. The gain-4 crossover at slow is 2.38 MHz, short of the plan's
        2.5 MHz, which would cost phase at the worst case; the worst case is 64.3 degrees (fast,
        gain 2, 20 pF)
-     - stability bench at every corner (crossover printed as ugf_mhz); settle bench, 0.465 us on
+     - stability bench at every corner (crossover printed as ugf_mhz); settle bench, 0.488 us on
        gain 4 at slow
    * - 15
      - The output stage lost its gain at the top of the high range
@@ -498,7 +498,9 @@ Figures are from `signoff sim` runs with hensta_output simulated from its extrac
        (MPUN 1.477 to 1.558 V, MSC 1.609 to 1.676 V), all below 1.7 V. Stability, transfer
        and dac_cell were not rerun, since the resistor moves no operating point
 
-Attempt 4 is the design. The offset meets the 15 % margin at every corner. What it costs is in
+Attempt 4 became the design, and its fold-sink filter later went back to attempt 3's 200 kOhm
+for the tail ratio (see the record of the tail ratio at the end). The offset meets the 15 %
+margin at every corner. What it costs is in
 the stress run: none of the amplifier's devices over the rating moved, but several below it did,
 and the row's worst figure rose by 12 mV.
 
