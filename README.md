@@ -70,7 +70,7 @@ slew limit and a loop of crossover fc with a second pole set from the phase marg
 no events, because OpenVAF compiles cross, timer and transition but gives wrong results with
 them. The model bench (hensta/model.py) takes every parameter from block runs at its corner and
 compares the model's settling from code 10 to 255 and back on gain 4 with the transistors'.
-
+doc/datasheet.md lists the parameters it took at each corner.
 
 ## Layout core
 
