@@ -2,13 +2,13 @@
 
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
 
 from hensta import linearity
 from hensta.linearity import LinearityError
+from hensta.ngspice import SimulationError, run_deck
 from hensta.osdi import ModelBuildError, compile_model
 from hensta.waves import WaveError, read_wrdata
 
@@ -171,21 +171,10 @@ wrdata models.txt {vectors}
 
 def run(directory, name, text):
     """Write and run one deck; its log is NAME.log."""
-    deck = os.path.join(directory, f"{name}.sp")
-    log = os.path.join(directory, f"{name}.log")
-    with open(deck, "w") as handle:
-        handle.write(text)
     try:
-        with open(log, "w") as handle:
-            status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=directory, stdout=handle,
-                                    stderr=subprocess.STDOUT, timeout=TIME_LIMIT).returncode
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise BenchError(f"{name}: ngspice did not finish ({error})") from error
-    output = open(log).read()
-    problems = [line for line in output.splitlines() if re.match(r"\s*(error|fatal)", line, re.I)]
-    if status != 0 or problems:
-        raise BenchError(f"{name}: ngspice failed (exit {status}) {' '.join(problems[:3])}")
-    return output
+        return run_deck(directory, name, text, TIME_LIMIT)
+    except SimulationError as error:
+        raise BenchError(str(error)) from error
 
 
 def unit_currents(output, count=UNITS):

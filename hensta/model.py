@@ -4,12 +4,12 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
 
 from hensta import settle, stimulus
+from hensta.ngspice import SimulationError, run_deck
 from hensta.osdi import ModelBuildError, compile_model
 from hensta.transfer import LINE_PAIRS, WEIGHTS
 from hensta.waves import WaveError, read_wrdata
@@ -30,11 +30,6 @@ RUN_TIMEOUT = 1800
 # code 10 the output nfets are in triode and the crossover falls steeply over the last codes.
 LOOP_CODES = {"rise": HIGH_CODE - 4, "fall": LOW_CODE + 4}
 
-# ngspice carries on after many failures, so its log is searched for them
-FAILURES = re.compile(r"error|failed|timestep too small|aborted|singular matrix|no convergence|"
-                      r"cannot|can't|not found|unknown", re.IGNORECASE)
-
-
 class BenchError(Exception):
     """A simulation or measurement of the model bench that failed."""
 
@@ -54,15 +49,6 @@ def read_figures(text, names):
             raise BenchError(f"{name} = {found[-1]}")
         values[name] = value
     return values
-
-
-def check_log(text):
-    """Raise on the first line of an ngspice log that reports a failure."""
-    for line in text.splitlines():
-        if FAILURES.search(line):
-            raise BenchError(f"ngspice: {line.strip()}")
-    if "Simulation executed" not in text and "No. of Data Rows" not in text:
-        raise BenchError("ngspice ran no analysis")
 
 
 def step_slew(time, out, start, stop, low=0.2, high=0.8, before=20e-9, final_window=100e-9):
@@ -279,26 +265,11 @@ def model_deck(osdi, rise, fall):
 
 
 def simulate(name, deck):
-    """Write the deck in $SIGNOFF_DIR, run ngspice on it and return its checked log."""
-    directory = os.environ["SIGNOFF_DIR"]
-    path = os.path.join(directory, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(deck)
+    """Run the deck in $SIGNOFF_DIR and return its checked log."""
     try:
-        result = subprocess.run(["ngspice", "-b", path], cwd=directory, capture_output=True, text=True,
-                                timeout=RUN_TIMEOUT)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise BenchError(f"{name}: {error}") from error
-    log = result.stdout + result.stderr
-    with open(os.path.join(directory, f"{name}.log"), "w") as handle:
-        handle.write(log)
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {result.returncode}")
-    try:
-        check_log(log)
-    except BenchError as error:
-        raise BenchError(f"{name}: {error}") from error
-    return log
+        return run_deck(os.environ["SIGNOFF_DIR"], name, deck, RUN_TIMEOUT)
+    except SimulationError as error:
+        raise BenchError(str(error)) from error
 
 
 def run(osdi):

@@ -34,14 +34,6 @@ def test_missing_or_garbled_figures_fail():
             model.read_figures(text, ["fc"])
 
 
-def test_failed_simulation_is_caught_in_the_log():
-    model.check_log(read("model_log.txt"))
-    with pytest.raises(model.BenchError, match="Timestep too small"):
-        model.check_log(read("model_log_failed.txt"))
-    with pytest.raises(model.BenchError):
-        model.check_log("")
-
-
 def test_slew_of_both_edges():
     # ramps of 10 V/us up and 20 V/us down
     time, waves = read_wrdata(case("slew_steps.txt"), ["out"])
