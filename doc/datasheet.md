@@ -77,8 +77,8 @@ worst value over the row's parameters at that corner (load, gain, VDDA, samples)
 The slow corner's unit-cell sigma in the dnl bench is 1.13 to 1.20 % (64 cells, two seeds). One
 row is open. The stress row fails at every corner. At slow the worst device is MP2 in the output
 stage as the amplifier wakes up with VDD, and at tt and fast it is an internal node of a kit nor3
-cell in the logic. doc/design_review.rst records the attempts, and signoff/pending lists every
-device over the rating. Start-up is slowest with VDDA first, because the fold sinks follow IREF
+cell in the logic. doc/design_review.rst records the attempts, and signoff/pending names the
+devices over the rating and their causes. Start-up is slowest with VDDA first, because the fold sinks follow IREF
 through a 200 kOhm gate filter.
 
 ## Model
