@@ -6,15 +6,16 @@ import sys
 
 import numpy as np
 
-from hensta import linearity
+from hensta import linearity, stimulus
 from hensta.linearity import LinearityError
 from hensta.ngspice import SimulationError, run_deck
 from hensta.osdi import ModelBuildError, compile_model
+from hensta.transfer import WEIGHTS
 from hensta.waves import WaveError, read_wrdata
 
 UNITS = 64
 INSTANCES = 200
-LINES = [("b0", 1), ("b1", 2), ("b2", 4), ("b3", 8), ("b4", 16)] + [(f"t{k}", 32) for k in range(1, 8)]
+LINES = [(name.lower(), weight) for name, weight in WEIGHTS.items()]
 TIME_LIMIT = 600  # s, a run
 
 # The DAC steps through the codes in a transient, because a DC sweep over codes falls back to gmin
@@ -41,11 +42,7 @@ class BenchError(RuntimeError):
 
 def line_states(codes=range(linearity.CODES)):
     """0/1 state of every line (columns in LINES order) for every code."""
-    rows = []
-    for code in codes:
-        thermometer, binary = code >> 5, code & 31
-        rows.append([(binary >> bit) & 1 for bit in range(5)] + [int(thermometer >= k) for k in range(1, 8)])
-    return np.array(rows)
+    return np.array([[stimulus.lines(code)[name.upper()] for name, _ in LINES] for code in codes])
 
 
 def unit_devices(netlist_text):

@@ -30,6 +30,7 @@ RUN_TIMEOUT = 1800
 # code 10 the output nfets are in triode and the crossover falls steeply over the last codes.
 LOOP_CODES = {"rise": HIGH_CODE - 4, "fall": LOW_CODE + 4}
 
+
 class BenchError(Exception):
     """A simulation or measurement of the model bench that failed."""
 
