@@ -123,7 +123,7 @@ First review
      - costs the 30-minute CI aim
      - The offset bench holds the switch lines with static kit drivers (about 3 s a sample);
        heavy benches use KLU
-     - one whole CI run on 8 cores, 16.0 minutes with every bench, the model, the flow and the
+     - one whole CI run on 8 cores, 18.9 minutes with every bench, the model, the flow and the
        planted faults, recorded in the README
 
 Second review

@@ -150,31 +150,31 @@ specification's ranges.
 
 ## CI time
 
-The last CI run took 16.0 minutes on 8 cores. Both configurations run side by side. The table
+The last CI run took 18.9 minutes on 8 cores. Both configurations run side by side. The table
 gives each bench's span from its first run's start to its last run's end, and the sum of its runs'
 durations, which were stretched by sharing the cores. The times are read from the run folders'
 file times.
 
 | Configuration | Bench | Runs | Span, min | Sum of runs, min |
 |---|---|---|---|---|
-| hensta | stress | 6 | 6.6 | 25.9 |
-| hensta | logic_codes | 6 | 5.2 | 23.1 |
-| hensta | settle | 7 | 10.1 | 16.7 |
-| hensta | offset | 90 | 10.2 | 12.5 |
-| hensta | transfer | 3 | 3.9 | 10.7 |
-| hensta | model | 3 | 3.3 | 9.4 |
-| hensta | startup | 6 | 2.0 | 6.2 |
-| hensta | flow | 1 | 2.2 | 2.2 |
-| hensta | stability | 12 | 1.0 | 1.9 |
-| hensta | power | 1 | 0.9 | 0.9 |
-| hensta | dnl | 2 | 0.5 | 0.9 |
-| hensta | dac_cell | 4 | 0.1 | 0.1 |
+| hensta | stress | 6 | 8.5 | 35.7 |
+| hensta | logic_codes | 6 | 5.3 | 25.9 |
+| hensta | settle | 7 | 13.4 | 18.7 |
+| hensta | transfer | 3 | 5.3 | 14.5 |
+| hensta | offset | 90 | 13.1 | 13.9 |
+| hensta | model | 3 | 4.7 | 13.1 |
+| hensta | startup | 6 | 2.8 | 8.6 |
+| hensta | stability | 12 | 1.8 | 3.1 |
+| hensta | flow | 1 | 2.5 | 2.5 |
+| hensta | dnl | 2 | 0.9 | 1.5 |
+| hensta | power | 1 | 1.2 | 1.2 |
+| hensta | dac_cell | 4 | 0.2 | 0.2 |
 | hensta | logic | 1 | under 0.1 | under 0.1 |
-| hensta | faults (three patched copies) | | 1.0 | |
-| hensta_output | output_loops | 3 | 1.1 | 2.9 |
+| hensta | faults (three patched copies) | | 0.8 | |
+| hensta_output | output_loops | 3 | 1.1 | 3.0 |
 
 signoff starts the runs in the order of the rows, the locked file's first and then the project's
-own, and the last run (logic_codes) ended 15.0 minutes after CI started. logic_codes runs as two
+own, and the last run (logic_codes) ended 18.1 minutes after CI started. logic_codes runs as two
 halves of the count (the rows' parameter part), 5.1 minutes each in a run alone against 9.9
 minutes for the whole count. Every transistor-level run spends most of its time evaluating the
 devices, so the largest step was widened where no figure moved (transfer to 50 ns, start-up to
