@@ -58,16 +58,16 @@ XMAN  NB VAN GN GN sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 as=1.31 ad=1.31 ps=9.58 p
 XMANC GP VCN NB NB sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 as=1.31 ad=1.31 ps=9.58 pd=9.58
 
 * MAPC gate switch
-* MAPC's gate moves from VCL to VMID while VDD is down, because GN then sits near VSS and MAPC on
-* VCL would put MAP over its rating. The pfet is off with VDD up, as MKA is.
+* MAPC's gate moves from VCL to VMID while EN is low (VDD down, or VDD up without IREF), because
+* GN then sits near VSS and MAPC on VCL would put MAP over its rating.
 * deep n-well, p-well on VCL, its source
 * drain junction clear of VCLA's kick over VMID
-XMCLS VCLA VDD VCL  VCL  sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMCLK VCLA VDD VMID VMID sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMCLS VCLA EN VCL  VCL  sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMCLK VCLA EN VMID VMID sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * middle-node keepers
-* NA and NB each have a string of about 2 MOhm to VMID, because they float while VDD is down.
-* Each string ends in an lvt pfet gated by VDD, which must be off in operation (VMID - VDD is at
+* NA and NB each have a string of about 2 MOhm to VMID, because they float while VDD or IREF is
+* missing. Each string ends in an lvt pfet gated by MKG, which must be off in operation (VMID - VDD is at
 * most 0.1 V) to keep the keeper's current out of GN's side. It must still conduct with VDD held at
 * 1.0 V, because only the keeper's current then holds NA high enough for MAP.
 XRKA1 NA  KA1  VSS sky130_fd_pr__res_high_po w=0.35 l=1000
@@ -82,6 +82,20 @@ XMKB  KB2 MKG VMID VMID sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.12 ad=0.12 p
 * down.
 XMKGU MKG VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XMKGC MKG MKG VMID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* keepers on while IREF is missing
+XMKGD MKG DET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* bias sense on VDD
+* DET is high while VDD is up and VBNC is not, which is the state with both supplies up and IREF
+* still missing. NA would then float down under GP, which sits near VDDA. EN is DET's complement
+* and low whenever VDD is down. The sense takes VBNC rather than IREF, so that EN rises together
+* with the VAP replicas, whose sinks VBNC also gates.
+* MSAB's size, flips as the VAP replicas' sinks start
+XMDS DET VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* L 20, tens of nA
+XMDU DET VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMEP EN DET VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMEN EN DET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * IBA diode on VDDA
 XMPA IBA IBA VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
@@ -164,6 +178,10 @@ XMKF  KP KP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 
 XMSE  KN VBT VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=8 m=6 mult=6 as=2.9 ad=2.9 ps=20.58 pd=20.58
 * MN1 at 1/80, KN falls as MN1 passes 1 mA
 XMNS  KN GN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.15 ad=0.15 ps=1.58 pd=1.58
+* KN floor, off in operation
+* As IREF arrives with VDD up, VBT falls and MSE's channel draws its charge from KN, which would
+* go below VSS.
+XMSEF VDD VBT KN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XMCLN VSS KN GN GN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XCKN  KN VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 

@@ -43,6 +43,10 @@ XMB5D IBAH IBAH IBA IBA sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8
 XMB5H IBAH VMID NB5H NB5H sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMB5C NB5H VBNC NB5 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
 XMB5  NB5 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=8 m=4 mult=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
+* NB5 ceiling, off in operation
+* With VDD up and IREF arriving, VBNC is still low and NB5 floats while MB5's channel forms, which
+* lifted it to 1.6 V at fast, and to 2.07 V before VBNC had its MIM.
+XMB5K NB5 NB5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * output-stage source, 5 uA from VDD
 XMB6 IBN VBT VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=8 m=5 mult=5 as=2.9 ad=2.9 ps=20.58 pd=20.58
@@ -50,5 +54,10 @@ XMB6 IBN VBT VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=8 m=5 mult=5 as=2.9 ad=2.9 p
 * wire load, estimated
 CW1 IREF VSS 20f
 CW2 VBNC VSS 20f
+* VBNC rises in 0.5 to 0.8 us
+* As IREF arrives with VDD up at slow, VBT crosses XMBCS's threshold late and VBNC rose in 0.1 us,
+* which woke the fold, the VAP replicas and the class-AB branch together faster than the P loop
+* follows.
+XCBNC VBNC VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 CW3 VBT VSS 20f
 .ends hensta_bias

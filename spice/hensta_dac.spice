@@ -6,7 +6,8 @@
 * a unit stack, so its source sees the units' drain voltage
 * m with mult, one mismatch draw for the whole area
 XREF_SRC REF_MID IDAC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=10 as=0.725 ad=0.725 ps=5.58 pd=5.58 m=20 mult=20
-XREF_CAS IDAC VSS REF_MID VDD sky130_fd_pr__pfet_01v8 w=2 l=3 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=20 mult=20
+XREF_CAS IDAC VSS REF_MID VDD sky130_fd_pr__pfet_01v8 w=1 l=1.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=20 mult=20
+XREF_FLOOR VDD IDAC REF_MID VSS sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * wire load, estimated
 CIDAC IDAC VSS 100f
 
@@ -23,8 +24,12 @@ CVDAC VDAC VSS 100f
 * cascodes one a line, W/L 2/3 of a unit
 * switches lvt W 4 L 0.35, headroom at slow, 85 C
 * one instance a unit source, each its own mismatch
-* Keep the cascodes' area small. As VDD comes up, a line's cascode draws its channel charge from
-* the common node, which nothing holds below VSS.
+* Keep the cascodes' area small. As VDD comes up, or IREF arrives with VDD up, a line's cascode
+* turns on and draws its channel charge from the common node, which the pfet switches cannot hold
+* above VSS.
+* Each line's node under its cascode, and the reference's, has a floor (an nfet from VDD gated by
+* IDAC, off in operation). As IREF arrives with VDD up, the falling gate line draws the units'
+* channel charge from that node, which would go below VSS with the cascode off.
 * The cascode gates are tied to VSS on purpose. The cascode's own source-gate voltage leaves the
 * unit source 0.35 V or more at every corner, so no cascode bias is needed.
 
@@ -61,7 +66,8 @@ XT1_SRC29 T1_N IDAC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=10 as=0.725 ad=0.725
 XT1_SRC30 T1_N IDAC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=10 as=0.725 ad=0.725 ps=5.58 pd=5.58
 XT1_SRC31 T1_N IDAC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=10 as=0.725 ad=0.725 ps=5.58 pd=5.58
 XT1_SRC32 T1_N IDAC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=10 as=0.725 ad=0.725 ps=5.58 pd=5.58
-XT1_CAS T1_COMMON VSS T1_N VDD sky130_fd_pr__pfet_01v8 w=2 l=3 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=32 mult=32
+XT1_CAS T1_COMMON VSS T1_N VDD sky130_fd_pr__pfet_01v8 w=1 l=1.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=32 mult=32
+XT1_FLOOR VDD IDAC T1_N VSS sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XT1_OUT VDAC T1_B T1_COMMON VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XT1_DUMP VSS T1 T1_COMMON VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * wire load, estimated
@@ -101,7 +107,8 @@ XT2_SRC29 T2_N IDAC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=10 as=0.725 ad=0.725
 XT2_SRC30 T2_N IDAC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=10 as=0.725 ad=0.725 ps=5.58 pd=5.58
 XT2_SRC31 T2_N IDAC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=10 as=0.725 ad=0.725 ps=5.58 pd=5.58
 XT2_SRC32 T2_N IDAC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=10 as=0.725 ad=0.725 ps=5.58 pd=5.58
-XT2_CAS T2_COMMON VSS T2_N VDD sky130_fd_pr__pfet_01v8 w=2 l=3 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=32 mult=32
+XT2_CAS T2_COMMON VSS T2_N VDD sky130_fd_pr__pfet_01v8 w=1 l=1.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=32 mult=32
+XT2_FLOOR VDD IDAC T2_N VSS sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XT2_OUT VDAC T2_B T2_COMMON VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XT2_DUMP VSS T2 T2_COMMON VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * wire load, estimated
@@ -141,7 +148,8 @@ XT3_SRC29 T3_N IDAC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=10 as=0.725 ad=0.725
 XT3_SRC30 T3_N IDAC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=10 as=0.725 ad=0.725 ps=5.58 pd=5.58
 XT3_SRC31 T3_N IDAC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=10 as=0.725 ad=0.725 ps=5.58 pd=5.58
 XT3_SRC32 T3_N IDAC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=10 as=0.725 ad=0.725 ps=5.58 pd=5.58
-XT3_CAS T3_COMMON VSS T3_N VDD sky130_fd_pr__pfet_01v8 w=2 l=3 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=32 mult=32
+XT3_CAS T3_COMMON VSS T3_N VDD sky130_fd_pr__pfet_01v8 w=1 l=1.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=32 mult=32
+XT3_FLOOR VDD IDAC T3_N VSS sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XT3_OUT VDAC T3_B T3_COMMON VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XT3_DUMP VSS T3 T3_COMMON VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * wire load, estimated
@@ -181,7 +189,8 @@ XT4_SRC29 T4_N IDAC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=10 as=0.725 ad=0.725
 XT4_SRC30 T4_N IDAC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=10 as=0.725 ad=0.725 ps=5.58 pd=5.58
 XT4_SRC31 T4_N IDAC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=10 as=0.725 ad=0.725 ps=5.58 pd=5.58
 XT4_SRC32 T4_N IDAC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=10 as=0.725 ad=0.725 ps=5.58 pd=5.58
-XT4_CAS T4_COMMON VSS T4_N VDD sky130_fd_pr__pfet_01v8 w=2 l=3 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=32 mult=32
+XT4_CAS T4_COMMON VSS T4_N VDD sky130_fd_pr__pfet_01v8 w=1 l=1.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=32 mult=32
+XT4_FLOOR VDD IDAC T4_N VSS sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XT4_OUT VDAC T4_B T4_COMMON VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XT4_DUMP VSS T4 T4_COMMON VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * wire load, estimated
@@ -221,7 +230,8 @@ XT5_SRC29 T5_N IDAC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=10 as=0.725 ad=0.725
 XT5_SRC30 T5_N IDAC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=10 as=0.725 ad=0.725 ps=5.58 pd=5.58
 XT5_SRC31 T5_N IDAC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=10 as=0.725 ad=0.725 ps=5.58 pd=5.58
 XT5_SRC32 T5_N IDAC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=10 as=0.725 ad=0.725 ps=5.58 pd=5.58
-XT5_CAS T5_COMMON VSS T5_N VDD sky130_fd_pr__pfet_01v8 w=2 l=3 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=32 mult=32
+XT5_CAS T5_COMMON VSS T5_N VDD sky130_fd_pr__pfet_01v8 w=1 l=1.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=32 mult=32
+XT5_FLOOR VDD IDAC T5_N VSS sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XT5_OUT VDAC T5_B T5_COMMON VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XT5_DUMP VSS T5 T5_COMMON VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * wire load, estimated
@@ -261,7 +271,8 @@ XT6_SRC29 T6_N IDAC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=10 as=0.725 ad=0.725
 XT6_SRC30 T6_N IDAC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=10 as=0.725 ad=0.725 ps=5.58 pd=5.58
 XT6_SRC31 T6_N IDAC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=10 as=0.725 ad=0.725 ps=5.58 pd=5.58
 XT6_SRC32 T6_N IDAC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=10 as=0.725 ad=0.725 ps=5.58 pd=5.58
-XT6_CAS T6_COMMON VSS T6_N VDD sky130_fd_pr__pfet_01v8 w=2 l=3 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=32 mult=32
+XT6_CAS T6_COMMON VSS T6_N VDD sky130_fd_pr__pfet_01v8 w=1 l=1.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=32 mult=32
+XT6_FLOOR VDD IDAC T6_N VSS sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XT6_OUT VDAC T6_B T6_COMMON VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XT6_DUMP VSS T6 T6_COMMON VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * wire load, estimated
@@ -301,7 +312,8 @@ XT7_SRC29 T7_N IDAC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=10 as=0.725 ad=0.725
 XT7_SRC30 T7_N IDAC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=10 as=0.725 ad=0.725 ps=5.58 pd=5.58
 XT7_SRC31 T7_N IDAC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=10 as=0.725 ad=0.725 ps=5.58 pd=5.58
 XT7_SRC32 T7_N IDAC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=10 as=0.725 ad=0.725 ps=5.58 pd=5.58
-XT7_CAS T7_COMMON VSS T7_N VDD sky130_fd_pr__pfet_01v8 w=2 l=3 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=32 mult=32
+XT7_CAS T7_COMMON VSS T7_N VDD sky130_fd_pr__pfet_01v8 w=1 l=1.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=32 mult=32
+XT7_FLOOR VDD IDAC T7_N VSS sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XT7_OUT VDAC T7_B T7_COMMON VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XT7_DUMP VSS T7 T7_COMMON VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * wire load, estimated
@@ -325,7 +337,8 @@ XB4_SRC13 B4_N IDAC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=10 as=0.725 ad=0.725
 XB4_SRC14 B4_N IDAC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=10 as=0.725 ad=0.725 ps=5.58 pd=5.58
 XB4_SRC15 B4_N IDAC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=10 as=0.725 ad=0.725 ps=5.58 pd=5.58
 XB4_SRC16 B4_N IDAC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=10 as=0.725 ad=0.725 ps=5.58 pd=5.58
-XB4_CAS B4_COMMON VSS B4_N VDD sky130_fd_pr__pfet_01v8 w=2 l=3 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=16 mult=16
+XB4_CAS B4_COMMON VSS B4_N VDD sky130_fd_pr__pfet_01v8 w=1 l=1.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=16 mult=16
+XB4_FLOOR VDD IDAC B4_N VSS sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XB4_OUT VDAC B4_B B4_COMMON VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XB4_DUMP VSS B4 B4_COMMON VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * wire load, estimated
@@ -341,7 +354,8 @@ XB3_SRC5 B3_N IDAC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=10 as=0.725 ad=0.725 
 XB3_SRC6 B3_N IDAC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=10 as=0.725 ad=0.725 ps=5.58 pd=5.58
 XB3_SRC7 B3_N IDAC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=10 as=0.725 ad=0.725 ps=5.58 pd=5.58
 XB3_SRC8 B3_N IDAC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=10 as=0.725 ad=0.725 ps=5.58 pd=5.58
-XB3_CAS B3_COMMON VSS B3_N VDD sky130_fd_pr__pfet_01v8 w=2 l=3 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=8 mult=8
+XB3_CAS B3_COMMON VSS B3_N VDD sky130_fd_pr__pfet_01v8 w=1 l=1.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=8 mult=8
+XB3_FLOOR VDD IDAC B3_N VSS sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XB3_OUT VDAC B3_B B3_COMMON VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XB3_DUMP VSS B3 B3_COMMON VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * wire load, estimated
@@ -353,7 +367,8 @@ XB2_SRC1 B2_N IDAC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=10 as=0.725 ad=0.725 
 XB2_SRC2 B2_N IDAC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=10 as=0.725 ad=0.725 ps=5.58 pd=5.58
 XB2_SRC3 B2_N IDAC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=10 as=0.725 ad=0.725 ps=5.58 pd=5.58
 XB2_SRC4 B2_N IDAC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=10 as=0.725 ad=0.725 ps=5.58 pd=5.58
-XB2_CAS B2_COMMON VSS B2_N VDD sky130_fd_pr__pfet_01v8 w=2 l=3 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=4 mult=4
+XB2_CAS B2_COMMON VSS B2_N VDD sky130_fd_pr__pfet_01v8 w=1 l=1.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=4 mult=4
+XB2_FLOOR VDD IDAC B2_N VSS sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XB2_OUT VDAC B2_B B2_COMMON VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XB2_DUMP VSS B2 B2_COMMON VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * wire load, estimated
@@ -363,7 +378,8 @@ CB2_COMMON B2_COMMON VSS 10f
 * B1, 2 units
 XB1_SRC1 B1_N IDAC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=10 as=0.725 ad=0.725 ps=5.58 pd=5.58
 XB1_SRC2 B1_N IDAC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=10 as=0.725 ad=0.725 ps=5.58 pd=5.58
-XB1_CAS B1_COMMON VSS B1_N VDD sky130_fd_pr__pfet_01v8 w=2 l=3 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=2 mult=2
+XB1_CAS B1_COMMON VSS B1_N VDD sky130_fd_pr__pfet_01v8 w=1 l=1.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=2 mult=2
+XB1_FLOOR VDD IDAC B1_N VSS sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XB1_OUT VDAC B1_B B1_COMMON VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XB1_DUMP VSS B1 B1_COMMON VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * wire load, estimated
@@ -372,7 +388,8 @@ CB1_COMMON B1_COMMON VSS 10f
 
 * B0, 1 unit
 XB0_SRC1 B0_N IDAC VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=10 as=0.725 ad=0.725 ps=5.58 pd=5.58
-XB0_CAS B0_COMMON VSS B0_N VDD sky130_fd_pr__pfet_01v8 w=2 l=3 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XB0_CAS B0_COMMON VSS B0_N VDD sky130_fd_pr__pfet_01v8 w=1 l=1.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XB0_FLOOR VDD IDAC B0_N VSS sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XB0_OUT VDAC B0_B B0_COMMON VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XB0_DUMP VSS B0 B0_COMMON VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * wire load, estimated

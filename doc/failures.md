@@ -45,6 +45,7 @@ Each entry is a failure met while building Hensta, with its cause and the fix.
 - **The bias mirror's copy was 3 to 6% short.** The IREF diode's drain sat at 0.65 V while the cascoded sinks' drains sat at 0.12 to 0.2 V, so IDAC was 0.94 to 0.97 of IREF and full scale was 8 to 15 LSB low. An lvt device on top of the diode, gated by IREF, holds the diode's drain near the sinks' drains; IDAC is now within 1.6% of IREF at every corner.
 
 - **DAC cascodes pulled their common nodes below VSS as VDD came up.** In the stress run at slow the unit sources turn on near VDD = 1.42 V and a 32-unit group's cascodes then turn on together. Their channel charge (about 6.5 pF of gate for a T group with 24 um2 cascodes) was drawn from the common node, which nothing holds once it falls below VSS: T5_COMMON reached -0.65 V, 2.12 V from drain to well. A 3 pF capacitor on that node removed the dip in a scratch run. The cascodes are now W 2 L 3 (same W/L, a quarter of the area), and a DAC-only ramp gives 1.26 V worst at slow and 1.38 V at fast.
+- **Supplies up before IREF pulled the line nodes below VSS.** With VDD up and IREF off, each line's node under its cascode rests near the cascode's threshold, about 0.8 V. As IREF arrived, the gate line fell and the units' channels drew part of their charge from that node, which reached -0.34 V at tt and -0.54 V at fast (2.44 V across the unit sources; startup bench with IREF after the later supply, every node saved). An nfet from VDD gated by IDAC now floors each line's node and the reference's, and is off in operation. At fast the dip then moved to the common nodes (-0.18 V, 2.08 V across the switches) as the cascodes turned back on. With the cascodes at W 1 L 1.5 the worst device there is a switch gate at 1.96 V as the code loads, and at W 2 L 3 with the floors the common nodes gave 2.08 V again (stress_iref_late, fast, VDDA 3.6 V).
 - **Narrow steering switches took the cascodes' headroom.** With lvt switches of W 1 the cascode was 45.6 mV above saturation with slow devices, 1.7 V and 85 C, against the 50 mV of dac_headroom, because the switch's overdrive sets the common node. The switches are W 4 L 0.35, which gives 235 mV there (dac_cell).
 
 ## Logic
@@ -57,6 +58,10 @@ Each entry is a failure met while building Hensta, with its cause and the fix.
 ## Amplifier and bias
 
 - **Start-up with IREF arriving last took 10.3 us at slow.** With both supplies up before IREF, the fold sinks follow IREF through the 200 kOhm gate filter, and OUT crept in behind them for about 3 us after the DAC line had charged (startup bench, IREF ramping in after the later supply). At 100 kOhm it takes 6.4 us, and the tail ratio at fast goes from 1.14 to 1.17 (settle bench, gain 4).
+- **MAP passed its rating with both supplies up and IREF missing.** The keepers were gated by VDD alone, so NA floated down to about 0.2 V while MPU held GP half a volt under VDDA: 2.57 V across MAP at tt, 2.51 V at fast, for as long as IREF stayed away (startup bench with IREF after the later supply). A sense on VDD (DET, high while VDD is up and VBNC is not) now turns the keepers on and moves MAPC's gate to VMID in that state. A first sense on IREF itself switched MAPC's gate before the VAP replicas came up, and MAP saw 2.25 V from gate to drain at fast. The sense takes VBNC, which also gates the replicas' sinks. With a W 4 L 8 sink it still flipped after the replicas conducted at the ss_passives_low crossing, and NA rose under MAPC's gate at VMID as VDD woke the amplifier (1.97 V across MAPC, VDDA 3.6 V). At L 2 that gave 1.92 V but 2.00 V as IREF arrived last at the same crossing; the sink now has MSAB's size (W 4 L 0.5) and gives 1.91 V and 1.99 V there, the latter from MP1, which the larger MIM on VBNC below mended. Slowing EN's rise with a 0.2 pF MIM made the slow corner's IREF-late case worse (2.01 V).
+- **KN fell below VSS as IREF arrived last.** VBT falls then with VDD up, and MSE's channel (about 4 pF of gate) drew part of its charge from KN: -0.18 V, 1.99 V across MSE at tt. An nfet floor gated by VBT holds KN and is off in operation.
+- **The amplifier woke in 0.1 us at slow as IREF arrived last.** At VDD 1.7 V and -40 C, VBT crosses XMBCS's threshold late and VBNC rose 0.7 V in 0.1 us. The fold, the VAP replicas and the class-AB branch came on together, GP fell 0.8 V in 50 ns, and MAPC saw 2.11 V and MP2 2.04 V (VDDA 3.6 V). A 1.8 pF MIM on VBNC made it rise in about 0.6 us, which gave 1.95 V (2.12 V without it). The P loop still overshot at the ss_passives_low crossing: G2P fell to 0.43 V after the wake-up spike and XP dipped to 1.62 V, 1.99 V across MP1. A 3.2 pF MIM (40 x 40 um) makes VBNC rise in 0.5 to 0.8 us and gives 1.93 V there, 1.91 V at slow.
+- **NB5 floated up as IREF arrived last.** MB5's drain sits between MB5 and a cascode gated by VBNC, both off until IREF flows, and MB5's forming channel lifted it to 2.07 V at fast. A diode-connected nfet of W 0.42 L 8 caps it at 0.66 V (1.62 V without it, with VBNC's MIM).
 - **NSC2 and NSA2 rose to 2.0 V as IREF arrived with VDD down, at fast and -40 C.** Each node sits between a sink gated by IREF and a cascode gated by VBNC, both off then, and carried only junction capacitance; as IREF ramped the node climbed above the cascode's drain (stress bench at the ff_cold crossing, VDDA 3.6 V). A 50 fF MIM on each holds it under 1.85 V there.
 - **MKA saw 2.02 V at the end of the last VDDA ramp at fast.** With VDD up and VDDA falling, MP1's gate coupling takes GP and NA about 0.12 V under VSS, and MKA's gate sat on VDD. Its gate (and MKB's) now sits on MKG, which a weak pull-up from VDD and a diode to VMID hold within a threshold of VMID, so it falls with VDDA. A follower from VDD gated by VDDA did the same job but saw 3.6 V from gate to source with VDD down.
 - **XMCLS's drain junction saw VCLA kicked 0.13 V over VMID** as VDD came up (1.94 V from drain to well at slow). Its p-well is on VCL, its source, in deep n-well.
