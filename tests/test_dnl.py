@@ -21,7 +21,7 @@ def test_line_states_at_the_major_carry():
 def test_unit_devices_follow_the_drawn_dac():
     source, cascode = dnl.unit_devices(open(os.path.join(ROOT, "spice", "hensta_dac.spice")).read())
     assert source.startswith("sky130_fd_pr__pfet_01v8 ") and "w=2.5" in source and "l=10" in source
-    assert cascode.startswith("sky130_fd_pr__pfet_01v8 ") and "w=2 " in cascode and "m=" not in cascode
+    assert cascode.startswith("sky130_fd_pr__pfet_01v8 ") and "w=1 " in cascode and "l=1.5" in cascode and "m=" not in cascode
     with pytest.raises(dnl.BenchError):
         dnl.unit_devices(".subckt hensta_amp a b\n.ends\n")
     with pytest.raises(dnl.BenchError):
