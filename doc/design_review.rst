@@ -9,8 +9,9 @@ covers it. Figures name their run; all are schematic simulations unless a row sa
 The locked stress row is not met and is out of reach for the kit's standard cells: simulated from
 their extracted layouts, the logic's kit cells reach 2.17 to 2.21 V in the last whole CI run, and
 three recorded attempts (below) leave them over 1.98 V at tt and fast. Every other device is held
-to 1.98 V by the project row stress_own, met at every corner and both VDDA levels (1.80 to 1.96 V
-in the same run). signoff/pending lists the row and two cases found in runs outside CI.
+to 1.98 V by the project rows stress_own and stress_iref_late (the state with both supplies up
+before IREF), met at every corner and both VDDA levels in the last whole CI run, and at the six
+crossings in runs outside CI (doc/crossings.md). signoff/pending lists only the locked row.
 
 First review
 ------------
@@ -373,6 +374,16 @@ end gives each run.
        listed as [[rebuilt]] views; the flow routes the generator's netlist and the SPICE is the
        routed netlist
      - signoff's rebuilt check; logic_codes on that netlist
+   * - 35
+     - Both supplies up before IREF is a power state the stress bench never entered
+     - tt, VDDA 3.3 V: NA floats near 0.2 V under GP at VDDA - 0.5 V, so MAP holds 2.57 V for as
+       long as IREF stays away; as IREF arrives the DAC's line nodes go 0.54 V below VSS at fast
+       (2.44 V) and the amplifier wakes in 0.1 us at slow (2.12 V)
+     - blocks stress
+     - A bias sense on VDD turns the middle-node keepers on and parks MAPC's gate at VMID while
+       VBNC is missing; floors on the DAC's line nodes and on KN, smaller DAC cascodes, a ceiling
+       on NB5 and a MIM on VBNC (record below)
+     - stress_iref_late bench and project row at every corner and both VDDA levels
 
 Kit-cell internal nodes, recorded run
 -------------------------------------
@@ -975,3 +986,80 @@ Every change below was kept, in this order:
 The drawn core grew from 26,150 um2 to 31,401 um2 (signoff's area figure): the ceiling's 20 um
 follower and diode, its MIM and the bypass, and a wider channel for the new nets. A 1.9 MOhm and 0.45 pF filter on the pilot's gate was tried first and took the core to
 50,650 um2; it went once the pilot's gate, not its path, was switched.
+
+Stress row, attempt 6: IREF after both supplies
+-----------------------------------------------
+
+The stress bench enters every power state of the plan but one: both supplies up while IREF is
+still missing, then IREF arriving. A user's bandgap may well start after the supplies, so this
+state got its own bench (stress_iref_late: the startup stimulus with IREF ramping in over 1 us at
+22 us, both supplies up by then, every node saved, run to 32 us) and a project row at every corner
+and both VDDA levels. The landed design was first run in that state outside CI (startup bench
+with every node saved, output stage extracted, both supply orders):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Figure
+     - Case
+   * - MAP
+     - 2.57 V tt, 2.34 V slow, 2.51 V fast
+     - the state before IREF: NA floats near 0.2 V under GP at VDDA - 0.5 V, for as long as IREF
+       stays away
+   * - DAC unit sources and cascodes
+     - 2.14 V tt, 2.44 V fast
+     - IREF arriving: the falling gate line takes the line nodes under the cascodes below VSS
+   * - MSE
+     - 2.15 V fast
+     - IREF arriving: KN below VSS as VBT falls
+   * - MB5
+     - 2.07 V fast
+     - IREF arriving: NB5 lifted while its cascode (gate VBNC) is still off
+   * - MP2
+     - 2.05 V fast
+     - the amplifier waking as IREF arrives, with OUT at 0
+
+Each step below was a stress_iref_late run (or the same case in the startup bench) at the
+corners named, VDDA 3.6 V unless named; steps 1 to 3 were scratch copies of the netlists:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Change
+     - Figure
+   * - 1
+     - keepers and MAPC's gate switched by a sense of IREF; nfet floors on the DAC line nodes
+     - tt 2.00 V (MAP as the amplifier wakes, MSE 1.99 V)
+   * - 2
+     - the sense's EN slowed to about 1 us; KN floor
+     - tt 1.93 V, slow 2.05 V (MP2), fast 2.25 V (MAP gate to drain: MAPC's gate moved before
+       the VAP replicas came up)
+   * - 3
+     - the sense on VBNC, EN fast
+     - tt 1.88 V, slow 2.11 V (MAPC and MP2: the whole amplifier woke within 0.1 us), fast
+       2.08 V (the DAC's common nodes, as the cascodes turned back on)
+   * - 4
+     - 1.8 pF MIM on VBNC, DAC cascodes W 1 L 1.5, a floor on the reference's node, NB5 ceiling
+     - tt 1.92 V, slow 1.95 V, fast 1.96 V (3.0 and 3.6 V)
+   * - 5
+     - the sense's sink from W 4 L 8 to W 4 L 2: at the ss_passives_low crossing the replicas
+       conducted before EN rose as VDD woke the amplifier (MAPC 1.97 V)
+     - tt 1.95 V, slow 1.94 V, fast 1.96 V; ss_passives_low 1.92 V waking with VDD, 2.00 V
+       with IREF last (MAPC)
+   * - 6
+     - the sink at MSAB's size, W 4 L 0.5
+     - tt 1.95 V, slow 1.94 V, fast 1.96 V; ss_passives_low 1.91 and 1.99 V (MP1, as the P loop
+       overshoots after the wake-up spike)
+   * - 7
+     - the VBNC MIM from 30 x 30 to 40 x 40 um (3.2 pF), VBNC rising in 0.5 to 0.8 us
+     - tt 1.91 V, slow 1.91 V, fast 1.96 V; ss_passives_low 1.89 and 1.93 V
+
+Each change of step 4 was taken out again in a scratch run of the same case: without the VBNC MIM
+slow gave 2.12 V, with the W 2 L 3 cascodes fast gave 2.08 V, and without the ceiling NB5 rose to
+1.62 V instead of 0.66 V. The worst devices left are the DAC's switch gates as the code loads at
+fast (1.96 V, the same as in the stress bench) and the P side's replica MP2R as the amplifier
+wakes (1.91 V at tt and slow). The stress bench itself moved little: stress_own 1.94, 1.92 and
+1.96 V at tt, slow and fast, against 1.94, 1.93 and 1.96 V before. The parts added are on VDD or
+low-voltage nodes outside the drawn core; the VBNC MIM (1,600 um2) is the only one of any size.

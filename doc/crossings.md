@@ -60,25 +60,32 @@ reaches 0.58 us, inside the 1.0 us limit but at the 0.6 us stretch figure.
 
 ## Stress at the crossings
 
-The stress bench was run once at each crossing, at VDDA 3.0 and 3.6 V, with the wake-up pilot, the
-G2N ceiling and the kit cells simulated from their extracted layouts (`signoff sim` with the
-scratch configuration, output stage extracted). The first figure is the project row stress_own
-(every device outside the kit's standard cells), the second the locked stress row (every device).
-The limit for both is 1.98 V.
+The stress bench and the stress_iref_late bench (both supplies up before IREF arrives) were run
+once at each crossing, at VDDA 3.0 and 3.6 V, with the kit cells simulated from their extracted
+layouts and the output stage extracted (`signoff sim` with the scratch configuration). The
+figures are the project rows stress_own and stress_iref_late (every device outside the kit's
+standard cells) and, in the last column, the locked stress row (every device). The limit for all
+is 1.98 V.
 
-| Crossing | VDDA 3.0 V | VDDA 3.6 V | Worst device of the project's own |
-|---|---|---|---|
-| ss_cold_high | **1.985** / 2.336 V | 1.980 / 2.336 V | MAPC as VDD wakes the amplifier (3.0 V); DAC switch gates (3.6 V) |
-| ff_hot_low | 1.739 / 2.019 V | 1.895 / 2.019 V | MP1 in the falling step at 48 us |
-| ff_passives_high | 1.957 / 2.214 V | 1.957 / 2.214 V | DAC switch gates, lines past VDD at their edges |
-| ss_passives_low | 1.821 / 2.166 V | 1.898 / 2.166 V | N loop input pair as OUT crosses VMID |
-| ss_hot | 1.731 / 2.059 V | 1.883 / 2.059 V | MP1 in the falling step at 48 us |
-| ff_cold | 1.975 / 2.330 V | 1.975 / 2.330 V | DAC switch gates, lines past VDD at their edges |
+| Crossing | stress_own, 3.0 / 3.6 V | stress_iref_late, 3.0 / 3.6 V | stress, every device | Worst device of the project's own |
+|---|---|---|---|---|
+| ss_cold_high | 1.980 / 1.980 V | 1.926 / 1.926 V | 2.336 V | B1's switch, gate to well as the reset pulls B1_B past VSS |
+| ff_hot_low | 1.739 / 1.947 V | 1.741 / 1.883 V | 2.019 V | MP1 in the falling step at 48 us |
+| ff_passives_high | 1.957 / 1.957 V | 1.958 / 1.958 V | 2.214 V | DAC switch gates, lines past VDD at their edges |
+| ss_passives_low | 1.835 / 1.933 V | 1.795 / 1.930 V | 2.166 V | MP1 at 48 us; MP2R as the amplifier wakes with IREF last |
+| ss_hot | 1.731 / 1.945 V | 1.725 / 1.892 V | 2.059 V | MP1 in the falling step at 48 us |
+| ff_cold | 1.975 / 1.975 V | 1.978 / 1.973 V | 2.330 V | DAC switch gates, lines past VDD at their edges |
 
-At ss_cold_high with VDDA 3.0 V, MAPC sees 1.985 V: as VDD passes about 1.16 V, VCLA swaps from VMID
-to VCL and NA is kicked from 1.48 to 2.15 V while GN is still at VSS. It is listed in
-signoff/pending. The DAC's switch gates see VDD, 1.9 V at the cold and fast crossings, plus the
-lines' overshoot at their edges; they come within 5 mV of the limit at ss_cold_high. An earlier
-pass of the same runs, before the VDDA-side sinks' middle nodes had their 50 fF, found NSC2 at
-2.02 V at ff_cold (see the design failures). The kit cells' own figure (2.02 to 2.34 V) is the
-locked row's, out of reach as recorded in the design review.
+Every figure of the project's own is under the limit, but the DAC's switch gates have almost no
+margin at the cold crossings. They see VDD, 1.9 V there, plus the lines' overshoot past VDD or VSS
+at their edges (B1_B 0.08 V under VSS at the reset). MP1 in the falling step from code 255 to 10
+on gain 2 rose from 1.895 to 1.957 V at ff_hot_low with the design changes before the IREF-late
+work, and the landed design gives 1.947 V there.
+
+An earlier pass with the design before the IREF-late changes found MAPC at 1.985 V at
+ss_cold_high on VDDA 3.0 V: as VDD passed about 1.16 V, VCLA swapped from VMID to VCL and NA was
+kicked from 1.48 to 2.15 V while GN was still at VSS. The swap now follows the bias sense, which
+flips as the VAP replicas start, and MAPC now sees at most 1.80 V there in the first 34 us (the same run as the table). That pass also had
+NSC2 at 2.02 V at ff_cold before the VDDA-side sinks' middle nodes had their 50 fF (see the design
+failures). The kit cells' own figure (2.02 to 2.34 V) is the locked row's, out of reach as recorded
+in the design review.

@@ -67,6 +67,11 @@ predicts the same, because it is 9.5 % high at slow and 11.0 % low at fast.
 The sign-off corners are tt (tt, 1.8 V, 3.3 V, 27 C), slow (ss, 1.7 V, 3.0 V, -40 C, resistors
 and capacitors high) and fast (ff, 1.9 V, 3.6 V, 85 C, low).
 
+The supplies and IREF may come up and go down in any order. IREF may flow before VDD is up, and
+it may also arrive after both supplies: until it does, a bias sense on VDD holds the class-AB
+middle nodes at VMID and OUT stays near VSS. Start-up is timed from the later of the supplies and
+IREF.
+
 ## Results
 
 Every figure below comes from one whole CI run (`make test` on a clean clone), except where a
@@ -94,7 +99,8 @@ worst value over the row's parameters at that corner (load, gain, VDDA, samples)
 | Start-up, either supply first | 10 us | 1.90 us | 2.35 us | 1.79 us | startup | schematic |
 | Start-up, IREF after the later supply | 10 us | 5.86 us | 6.43 us | 5.32 us | startup | schematic |
 | Largest voltage across a device | 1.98 V | 2.19 V, open | 2.17 V, open | 2.21 V, open | stress | schematic, kit cells extracted |
-| Largest voltage across a device outside the kit's cells | 1.98 V | 1.94 V | 1.93 V | 1.96 V | stress | schematic, kit cells extracted |
+| Largest voltage across a device outside the kit's cells | 1.98 V | 1.94 V | 1.92 V | 1.96 V | stress | schematic, kit cells extracted |
+| The same, IREF after both supplies | 1.98 V | 1.91 V | 1.91 V | 1.96 V | stress_iref_late | schematic, kit cells extracted |
 | VMID against VDDA/2 | 50 mV | 31.5 mV | 22.5 mV | 43.0 mV | stress | schematic |
 | DAC cell margin above saturation | 50 mV | 325 mV | 199 mV (235 mV at 85 C) | 288 mV | dac_cell | schematic |
 | Power, code 128, gain 4 | 2.5 mW | 1.58 mW | | | power | schematic |
@@ -194,15 +200,15 @@ hensta/area.py, which adds up each device's footprint from the netlists before a
 | Block | Area, um2 | Source |
 |---|---|---|
 | hensta_output | 31,401 | drawn |
-| hensta_amp | 17,902 | device estimate |
-| hensta_dac | 13,251 | device estimate |
+| hensta_amp | 17,949 | device estimate |
+| hensta_dac | 11,455 | device estimate |
 | hensta_ladder | 9,040 | device estimate |
-| hensta_bias | 4,228 | device estimate |
+| hensta_bias | 5,200 | device estimate |
 | hensta_divider | 796 | device estimate |
 | hensta_logic | 2,311 | routed by the flow in the CI run (die area, 1,783 um2 of cells with the clock tree, hold delays, fill and taps) |
 
 The same estimate gives the output stage 6,818 um2, so the drawn core came out about 4.6 times
 its device area, mostly in the routing channel. With that factor the analog blocks not yet
-drawn would take about 0.21 mm2 and the whole IP about 0.24 mm2, well over the 0.06 mm2 the plan
+drawn would take about 0.20 mm2 and the whole IP about 0.24 mm2, well over the 0.06 mm2 the plan
 allows. The area budget is not
 met and will need a denser floorplan than the output stage's two rows and channel.
