@@ -1061,5 +1061,9 @@ slow gave 2.12 V, with the W 2 L 3 cascodes fast gave 2.08 V, and without the ce
 1.62 V instead of 0.66 V. The worst devices left are the DAC's switch gates as the code loads at
 fast (1.96 V, the same as in the stress bench) and the P side's replica MP2R as the amplifier
 wakes (1.91 V at tt and slow). The stress bench itself moved little: stress_own 1.94, 1.92 and
-1.96 V at tt, slow and fast, against 1.94, 1.93 and 1.96 V before. The parts added are on VDD or
+1.96 V at tt, slow and fast, against 1.94, 1.93 and 1.96 V before. One device there lost margin:
+MP2R as VDD wakes the amplifier at slow went from 1.86 to 1.89 V with step 3 and is 1.90 V in the
+landed design (VDDA 3.6 V). Step 3 changed several parts at once (the sense, the keepers' gate,
+the DAC floors and KN's floor). MAPC's gate switch back on VDD left MP2R at 1.895 V (scratch
+run to 34 us), so that switch is not the cause; the other parts were not taken out one by one. The parts added are on VDD or
 low-voltage nodes outside the drawn core; the VBNC MIM (1,600 um2) is the only one of any size.

@@ -50,10 +50,10 @@ committed copies. Each tool's own output goes to build/logs/. The other targets 
 | Block | File | Supplies | What it holds |
 |---|---|---|---|
 | hensta_logic | spice/hensta_logic.spice (the routed netlist of rtl/hensta_logic.sv, written by scripts/gen_logic_spice.py) | VDD | Register on CLK with asynchronous reset to code 0 and gain 2, 3-to-7 thermometer decoder, one flop per switch line and per complement, the flow's clock tree and hold delays |
-| hensta_bias | spice/hensta_bias.spice | VDD, VDDA | IREF diode and cascoded sinks for the DAC, the amplifier and the output stage |
-| hensta_dac | spice/hensta_dac.spice | VDD | 255 pfet_01v8 units of 0.5 uA with one cascode a line, pfet_01v8_lvt steering pairs, 5.08 kOhm res_high_po load |
+| hensta_bias | spice/hensta_bias.spice | VDD, VDDA | IREF diode and cascoded sinks for the DAC, the amplifier and the output stage, a MIM that slows the cascode line's rise |
+| hensta_dac | spice/hensta_dac.spice | VDD | 255 pfet_01v8 units of 0.5 uA with one cascode a line, a floor under each cascode, pfet_01v8_lvt steering pairs, 5.08 kOhm res_high_po load |
 | hensta_ladder | spice/hensta_ladder.spice | VDDA | res_high_po string with taps at 0.65, 0.5, 0.35 and 0.2 VDDA, MIM decoupling |
-| hensta_amp | spice/hensta_amp.spice | VDD, VDDA | Degenerated pfet_01v8_lvt pair with split tails, folded cascode, class-AB summing branch split across the stack, GP and GN current clamps, cascoded Miller capacitor |
+| hensta_amp | spice/hensta_amp.spice | VDD, VDDA | Degenerated pfet_01v8_lvt pair with split tails, folded cascode, class-AB summing branch split across the stack, GP and GN current clamps, cascoded Miller capacitor, a bias sense that parks the class-AB branch while IREF is missing |
 | hensta_output | spice/hensta_output.spice, drawn by layout/hensta_output.tcl | VDDA | MP1, MP2, MN2, MN1 stack, replica stacks with local loops setting the cascode gates, a pilot current that holds G2P at MP2's conduction edge while MP1 is off, a G2N ceiling referenced to XPR, two-device following clamps, keepers switched by a bias sense |
 | hensta_divider | spice/hensta_divider.spice | VDD | Four 10 kOhm res_high_po segments, nfet tap switches, lead capacitor |
 
