@@ -131,74 +131,77 @@ marked thin. doc/datasheet.md gives every row at each corner.
 |---|---|---|---|---|
 | function_typical | 2 LSB | transfer | 0.25 LSB | tt |
 | function_corners | 4 LSB | transfer | 0.32 LSB (0.24 to 0.32) | slow |
-| settle_high | 1.0 us | settle, gain 4 | 0.478 us (0.278 to 0.478) | slow |
-| settle_low | 0.5 us | settle, gain 2 | 0.239 us (0.160 to 0.239) | slow |
-| settle_high_stretch | 0.6 us | settle, gain 4 | 0.478 us | slow |
-| phase_margin | 45 deg | stability, 5 and 20 pF | 64.1 deg (64.1 to 86.8) | fast, gain 2, 20 pF |
+| settle_high | 1.0 us | settle, gain 4 | 0.479 us (0.280 to 0.479) | slow |
+| settle_low | 0.5 us | settle, gain 2 | 0.242 us (0.163 to 0.242) | slow |
+| settle_high_stretch | 0.6 us | settle, gain 4 | 0.479 us | slow |
+| phase_margin | 45 deg | stability, 5 and 20 pF | 63.8 deg (63.8 to 86.8) | fast, gain 2, 20 pF |
 | stress | 1.98 V | stress | 2.21 V (open, out of reach for the kit's cells; 2.17 to 2.21) | fast |
-| offset | +-25 mV | offset, 30 samples | 14.6 mV, mean plus three sigma (-9.4 to 14.6) | tt |
-| dnl | 0.5 LSB | dnl, 200 model instances | 0.31 LSB (0.28 and 0.31, two seeds) | slow |
-| inl_stretch | 1.0 LSB | dnl, 200 model instances | 0.36 LSB | slow |
+| offset | +-25 mV | offset, 30 samples | 13.7 mV, mean plus three sigma (-9.9 to 13.7) | tt |
+| dnl | 0.5 LSB | dnl, 200 model instances | 0.27 LSB (0.26 and 0.27, two seeds) | slow |
+| inl_stretch | 1.0 LSB | dnl, 200 model instances | 0.32 LSB | slow |
 | power | 2.5 mW | power | 1.58 mW | tt, code 128, gain 4 |
-| startup | 10 us | startup, either supply first | 2.35 us | slow, VDDA first |
-| model_agreement | 15 % | model | 2.13 % (0.78 to 2.13) | fast |
+| startup | 10 us | startup, either supply first | 2.86 us | slow, VDDA first |
+| model_agreement | 15 % | model | 1.37 % (0.14 to 1.37) | slow |
 | logic_bench | 0 | logic (Icarus) | 0 of 2075 checks | |
 | logic_reset | 0 | logic (Icarus) | 0 unknown outputs | |
 | flow_routing | 0 | flow (OpenROAD, sky130hd) | 0 violations | |
 | flow_setup | 0 ns | flow, 5 % derate | 7.71 ns | slow |
 | flow_hold | 0 ns | flow, 5 % derate | 0.158 ns | fast |
-| stress_own (project) | 1.98 V | stress, every device outside the kit's cells | 1.96 V (1.80 to 1.96) | fast |
-| startup_iref_late (project) | 10 us | startup, IREF after the later supply | 6.43 us (5.31 to 6.43) | slow |
+| stress_own (project) | 1.98 V | stress, every device outside the kit's cells | 1.96 V (1.84 to 1.96), thin | fast |
+| stress_iref_late (project) | 1.98 V | stress_iref_late, the same with both supplies up before IREF | 1.96 V (1.74 to 1.96), thin | fast |
+| startup_iref_late (project) | 10 us | startup, IREF after the later supply | 6.27 us (5.24 to 6.27) | slow |
 | line_weights (project) | 0.5 LSB | transfer | 0.04 LSB | slow |
-| offset_corners (project) | +-25 mV | offset, 30 samples | 16.9 mV (13.3 mV at fast) | slow |
-| vmid_tracking (project) | 50 mV | stress | 43.0 mV, thin | fast, VDDA 3.6 V |
-| settle_low_hot_low_supply (project) | 0.5 us | settle, gain 2 | 0.192 us | fast, 1.7 V, 3.0 V |
-| settle_tails (project) | 1.25 | settle, gain 4 | 1.19 (1.11 at tt and slow), thin | fast |
-| dac_headroom (project) | 50 mV | dac_cell | 199 mV | slow |
-| dac_headroom_hot (project) | 50 mV | dac_cell | 235 mV | slow at 85 C |
+| offset_corners (project) | +-25 mV | offset, 30 samples | 16.1 mV (12.2 mV at fast) | slow |
+| vmid_tracking (project) | 50 mV | stress | 42.9 mV, thin | fast, VDDA 3.6 V |
+| settle_low_hot_low_supply (project) | 0.5 us | settle, gain 2 | 0.175 us | fast, 1.7 V, 3.0 V |
+| settle_tails (project) | 1.25 | settle, gain 4 | 1.15 (1.05 at tt, 1.07 at slow), thin | fast |
+| dac_headroom (project) | 50 mV | dac_cell | 235 mV | fast |
+| dac_headroom_hot (project) | 50 mV | dac_cell | 182 mV | slow at 85 C |
 | logic_spice_codes (project) | 0 | logic_codes | 0 | all corners |
 | logic_spice_reset (project) | 0 | logic_codes | 0 | all corners |
 | replica_phase_margin (hensta_output) | 45 deg | output_loops, extracted | 59.6 deg (60.3 at tt, 61.3 at slow) | fast |
 
-The stress_own row (1.96 V at fast, from a DAC switch gate that sees VDD plus its line's edge),
-vmid_tracking and the tail ratio at fast are the thinnest margins of the met rows. The logic's kit
+The stress_own and stress_iref_late rows (1.96 V at fast, from a DAC switch gate that sees VDD
+plus its line's edge), vmid_tracking and the tail ratio at fast are the thinnest margins of the
+met rows. The logic's kit
 cells set the stress row, and signoff/pending says why it is out of reach. hensta_output also
 passes DRC and LVS. Four planted faults are caught in the same run, each a patch applied to a
-copy of the project: the Miller capacitor at a tenth of its width (phase_margin, -18.2 degrees),
-one unit source of T4 left out of the DAC (dnl, 1.21 LSB), the decoder giving T3 the function of
+copy of the project: the Miller capacitor at a tenth of its width (phase_margin, -18.5 degrees),
+one unit source of T4 left out of the DAC (dnl, 1.22 LSB), the decoder giving T3 the function of
 T4 (logic_bench, 512 failures) and MN2 drawn without its deep n-well (LVS). The 200-sample offset
 record is in doc/mc_sweep.md, and doc/crossings.md records the runs at the crossings of the
 specification's ranges.
 
 ## CI time
 
-The last two CI runs on a clean clone took 21.0 and 20.1 minutes on 8 cores; the figures here
-are the first's. It spent 1.5 minutes on `make sim CODE=128` (with the
-environment and the layout), 1.2 for rebuilding the generated views (the flow runs once for the
-logic netlist), and then the two configurations side by side. The table gives each bench's span
-from its first run's start to its last run's end, and the sum of its runs' durations, which were
-stretched by sharing the cores. The times are read from the run folders' file times.
+The last CI run on a clean clone took 19.8 minutes on 8 cores, with 124 minutes of CPU time. It
+spent 1.8 minutes on `make sim CODE=128` (with the environment and the layout), 1.6 for the model
+and the generated views (the flow runs once for the logic netlist), and then the two
+configurations side by side. The table gives each bench's span from its first run's start to its
+last run's end, and the sum of its runs' durations, which were stretched by sharing the cores.
+The times are read from the run folders' file times.
 
 | Configuration | Bench | Runs | Span, min | Sum of runs, min |
 |---|---|---|---|---|
-| hensta | logic_codes | 6 | 9.1 | 42.2 |
-| hensta | stress | 6 | 5.7 | 21.7 |
-| hensta | startup | 12 | 12.8 | 20.5 |
-| hensta | settle | 7 | 9.0 | 11.0 |
-| hensta | offset | 90 | 11.2 | 10.8 |
-| hensta | transfer | 3 | 3.8 | 10.3 |
-| hensta | model | 3 | 3.0 | 7.7 |
-| hensta | flow | 1 | 1.5 | 1.5 |
-| hensta | stability | 12 | 0.6 | 1.0 |
+| hensta | logic_codes | 6 | 6.9 | 32.2 |
+| hensta | stress | 6 | 5.7 | 24.0 |
+| hensta | startup | 12 | 10.5 | 17.1 |
+| hensta | settle | 7 | 8.9 | 11.7 |
+| hensta | offset | 90 | 11.4 | 10.1 |
+| hensta | transfer | 3 | 3.7 | 9.9 |
+| hensta | model | 3 | 2.5 | 6.6 |
+| hensta | stress_iref_late | 6 | 2.3 | 4.1 |
+| hensta | flow | 1 | 1.3 | 1.3 |
+| hensta | stability | 12 | 0.6 | 1.2 |
 | hensta | power | 1 | 0.8 | 0.8 |
-| hensta | dnl | 2 | 0.3 | 0.5 |
+| hensta | dnl | 2 | 0.3 | 0.6 |
 | hensta | dac_cell | 4 | 0.1 | 0.1 |
 | hensta | logic | 1 | under 0.1 | under 0.1 |
-| hensta | faults (three patched copies) | | 0.8 | |
-| hensta_output | output_loops | 3 | 0.3 | 0.8 |
+| hensta | faults (three patched copies) | | 0.6 | |
+| hensta_output | output_loops | 3 | 0.4 | 1.0 |
 
 signoff starts the runs in the order of the rows, the locked file's first and then the project's
-own, and the last runs (startup_iref_late and logic_codes) ended about 20 minutes after CI
+own, and the last runs (startup_iref_late and logic_codes) ended about 18 minutes after CI
 started. logic_codes runs as two halves of the count (the rows' parameter part); with the routed
 netlist's clock tree and hold delays and every kit cell extracted, each half takes about twice as
 long as before. Every transistor-level run spends most of its time evaluating the devices, so the
@@ -206,8 +209,8 @@ largest step was widened where no figure moved (transfer to 50 ns, start-up to 2
 the stress run read MP2's peak 21 mV low, so it stays at 50 ns), and each DAC line has one cascode
 instead of one a unit. The replica loop bench finds its gate voltages on a slow ramp in time: a DC
 sweep under the sign-off's HSPICE compatibility mode runs the whole operating-point ladder, gmin
-stepping included, at every point, which took 4 minutes a corner alone and 14 under load. The runs
-add up to about 130 CPU minutes, so a machine of 2 cores needs a little over an hour.
+stepping included, at every point, which took 4 minutes a corner alone and 14 under load. The whole
+CI run takes about 125 CPU minutes, so a machine of 2 cores needs a little over an hour.
 
 ## Tools
 

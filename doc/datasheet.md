@@ -85,24 +85,24 @@ worst value over the row's parameters at that corner (load, gain, VDDA, samples)
 | Transfer error, typical | 2 LSB | 0.25 LSB | | | transfer | schematic |
 | Transfer error, corners | 4 LSB | 0.25 LSB | 0.32 LSB | 0.24 LSB | transfer | schematic |
 | Line weights | 0.5 LSB | 0.03 LSB | 0.04 LSB | 0.005 LSB | transfer | schematic |
-| Settling, high range (10 to 255 and back) | 1.0 us | 0.379 us | 0.478 us | 0.278 us | settle, gain 4 | schematic |
-| Settling, low range | 0.5 us | 0.160 us | 0.239 us | 0.188 us | settle, gain 2 | schematic |
-| Settling, low range at 1.7 V, 3.0 V, 85 C | 0.5 us | | | 0.192 us | settle, gain 2 | schematic |
-| Tail ratio of the two high-range steps | 1.25 | 1.11 | 1.11 | 1.19 | settle, gain 4 | schematic |
-| Phase margin, 5 and 20 pF | 45 deg | 70.2 deg | 75.8 deg | 64.1 deg | stability | schematic |
+| Settling, high range (10 to 255 and back) | 1.0 us | 0.380 us | 0.479 us | 0.280 us | settle, gain 4 | schematic |
+| Settling, low range | 0.5 us | 0.163 us | 0.242 us | 0.172 us | settle, gain 2 | schematic |
+| Settling, low range at 1.7 V, 3.0 V, 85 C | 0.5 us | | | 0.175 us | settle, gain 2 | schematic |
+| Tail ratio of the two high-range steps | 1.25 | 1.05 | 1.07 | 1.15 | settle, gain 4 | schematic |
+| Phase margin, 5 and 20 pF | 45 deg | 70.0 deg | 75.7 deg | 63.8 deg | stability | schematic |
 | Replica loop phase margin | 45 deg | 60.3 deg | 61.3 deg | 59.6 deg | output_loops | extracted |
-| Offset, mean plus or minus three sigma of 30 samples | 25 mV | -9.4 to 14.6 mV | -9.8 to 16.8 mV | -9.1 to 13.3 mV | offset | schematic |
+| Offset, mean plus or minus three sigma of 30 samples | 25 mV | -9.9 to 13.7 mV | -11.1 to 16.1 mV | -9.1 to 12.2 mV | offset | schematic |
 | Offset, 200 samples (mc-sweep) | 25 mV | -9.7 to 15.4 mV | | | offset | schematic, recorded before this design's output-stage changes and not rerun |
-| DNL, 99th percentile of 200 instances | 0.5 LSB | | 0.31 LSB | | dnl | model |
-| INL, 99th percentile of 200 instances (stretch) | 1.0 LSB | | 0.36 LSB | | dnl | model |
-| Model against transistors, settling | 15 % | 0.8 % | 2.1 % | 2.1 % | model | model and schematic |
-| Start-up, either supply first | 10 us | 1.90 us | 2.35 us | 1.79 us | startup | schematic |
-| Start-up, IREF after the later supply | 10 us | 5.86 us | 6.43 us | 5.32 us | startup | schematic |
+| DNL, 99th percentile of 200 instances | 0.5 LSB | | 0.27 LSB | | dnl | model |
+| INL, 99th percentile of 200 instances (stretch) | 1.0 LSB | | 0.32 LSB | | dnl | model |
+| Model against transistors, settling | 15 % | 0.1 % | 1.4 % | 0.6 % | model | model and schematic |
+| Start-up, either supply first | 10 us | 1.92 us | 2.86 us | 1.82 us | startup | schematic |
+| Start-up, IREF after the later supply | 10 us | 5.76 us | 6.27 us | 5.24 us | startup | schematic |
 | Largest voltage across a device | 1.98 V | 2.19 V, open | 2.17 V, open | 2.21 V, open | stress | schematic, kit cells extracted |
 | Largest voltage across a device outside the kit's cells | 1.98 V | 1.94 V | 1.92 V | 1.96 V | stress | schematic, kit cells extracted |
 | The same, IREF after both supplies | 1.98 V | 1.91 V | 1.91 V | 1.96 V | stress_iref_late | schematic, kit cells extracted |
-| VMID against VDDA/2 | 50 mV | 31.5 mV | 22.5 mV | 43.0 mV | stress | schematic |
-| DAC cell margin above saturation | 50 mV | 325 mV | 199 mV (235 mV at 85 C) | 288 mV | dac_cell | schematic |
+| VMID against VDDA/2 | 50 mV | 25.4 mV | 22.0 mV | 42.9 mV | stress | schematic |
+| DAC cell margin above saturation | 50 mV | 277 mV | 236 mV (182 mV at 85 C) | 235 mV | dac_cell | schematic |
 | Power, code 128, gain 4 | 2.5 mW | 1.58 mW | | | power | schematic |
 | Logic bench and reset test | 0 failures | 0 | | | logic | RTL |
 | Logic netlist over all codes and reset | 0 failures | 0 | 0 | 0 | logic_codes | routed netlist, kit cells extracted |
@@ -110,7 +110,7 @@ worst value over the row's parameters at that corner (load, gain, VDDA, samples)
 | Routed logic, setup slack, 5 % derate | 0 ns | | 7.71 ns | 9.19 ns | flow | routed |
 | Routed logic, hold slack, 5 % derate | 0 ns | | 0.532 ns | 0.158 ns | flow | routed |
 
-The slow corner's unit-cell sigma in the dnl bench is 1.13 to 1.20 % (64 cells, two seeds). One
+The slow corner's unit-cell sigma in the dnl bench is 1.04 to 1.13 % (64 cells, two seeds). One
 row is open. The stress row fails at every corner, set by the internal stack nodes of the logic's
 kit cells (nor3_1, and3_1 and or3_1 of the decoder), which are out of reach with this kit's cells
 (doc/design_review.rst records the three attempts). Every device outside them stays under the
@@ -121,7 +121,7 @@ through a 100 kOhm gate filter and the DAC's gate line charges from IREF.
 
 model/hensta.va (module hensta_model, pins D0 to D7, OUT and VDAC) is the model for system
 simulation. The model bench sets its parameters from block runs of the schematic at each corner,
-and these are the values it took in the CI run. The line errors are all under 0.002 % without
+and these are the values it took in the CI run. The line errors are all under 0.003 % without
 mismatch, so they are left out here. The rising step takes its loop at code 251 and the falling
 step at code 14, where each step's tail begins.
 
@@ -131,15 +131,15 @@ step at code 14, where each step's tail begins.
 | gain_err | -0.055 % | -0.059 % | -0.049 % |
 | offset (at OUT) | 2.31 mV | 3.17 mV | 1.88 mV |
 | slew_rate, rising | 13.5 V/us | 10.9 V/us | 17.2 V/us |
-| slew_rate, falling | 14.4 V/us | 11.6 V/us | 18.3 V/us |
+| slew_rate, falling | 14.4 V/us | 11.6 V/us | 18.4 V/us |
 | fc at code 251 | 2.72 MHz | 2.32 MHz | 3.30 MHz |
-| pm at code 251 | 82.1 deg | 85.5 deg | 78.0 deg |
-| fc at code 14 | 2.69 MHz | 2.36 MHz | 3.08 MHz |
-| pm at code 14 | 80.4 deg | 83.8 deg | 76.9 deg |
-| Settling 10 to 255, model and transistors | 0.381, 0.379 us | 0.480, 0.478 us | 0.280, 0.278 us |
-| Settling 255 to 10, model and transistors | 0.364, 0.367 us | 0.454, 0.464 us | 0.274, 0.268 us |
+| pm at code 251 | 82.1 deg | 85.4 deg | 77.9 deg |
+| fc at code 14 | 2.70 MHz | 2.36 MHz | 3.12 MHz |
+| pm at code 14 | 80.7 deg | 83.9 deg | 77.0 deg |
+| Settling 10 to 255, model and transistors | 0.381, 0.380 us | 0.479, 0.479 us | 0.279, 0.280 us |
+| Settling 255 to 10, model and transistors | 0.364, 0.364 us | 0.454, 0.461 us | 0.273, 0.271 us |
 
-For random line errors, give each line an error drawn with a sigma of 1.2 % divided by the
+For random line errors, give each line an error drawn with a sigma of 1.1 % divided by the
 square root of its unit count (the dnl bench's unit sigma at slow).
 
 ## Curves
@@ -177,7 +177,7 @@ the top row is the range the codes reach and not the stage's own limit.
 | | tt | slow | fast |
 |---|---|---|---|
 | OUT at code 0, gain 2 | 13.0 mV | 5.2 mV | 30.9 mV |
-| OUT at code 255, gain 4 | 2.590 V | 2.591 V | 2.592 V |
+| OUT at code 255, gain 4 | 2.590 V | 2.590 V | 2.592 V |
 | VDDA minus OUT at code 255 | 0.710 V | 0.410 V | 1.008 V |
 
 Near 0 V the output does not reach the ideal 0 V. With the 10 kOhm load the last few
@@ -200,15 +200,15 @@ hensta/area.py, which adds up each device's footprint from the netlists before a
 | Block | Area, um2 | Source |
 |---|---|---|
 | hensta_output | 31,401 | drawn |
-| hensta_amp | 17,949 | device estimate |
+| hensta_amp | 17,942 | device estimate |
 | hensta_dac | 11,455 | device estimate |
 | hensta_ladder | 9,040 | device estimate |
-| hensta_bias | 5,200 | device estimate |
+| hensta_bias | 5,920 | device estimate |
 | hensta_divider | 796 | device estimate |
 | hensta_logic | 2,311 | routed by the flow in the CI run (die area, 1,783 um2 of cells with the clock tree, hold delays, fill and taps) |
 
 The same estimate gives the output stage 6,818 um2, so the drawn core came out about 4.6 times
 its device area, mostly in the routing channel. With that factor the analog blocks not yet
-drawn would take about 0.20 mm2 and the whole IP about 0.24 mm2, well over the 0.06 mm2 the plan
+drawn would take about 0.21 mm2 and the whole IP about 0.24 mm2, well over the 0.06 mm2 the plan
 allows. The area budget is not
 met and will need a denser floorplan than the output stage's two rows and channel.
