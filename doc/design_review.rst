@@ -1056,6 +1056,9 @@ corners named, VDDA 3.6 V unless named; steps 1 to 3 were scratch copies of the 
      - the VBNC MIM from 30 x 30 to 40 x 40 um (3.2 pF), VBNC rising in 0.5 to 0.8 us
      - tt 1.91 V, slow 1.91 V, fast 1.96 V; ss_passives_low 1.89 and 1.93 V
 
+The whole CI run of the landed design gives the row 1.83 and 1.91 V at tt, 1.74 and 1.91 V at slow
+and 1.96 V at fast (VDDA 3.0 and 3.6 V), and stress_own 1.84 to 1.96 V.
+
 Each change of step 4 was taken out again in a scratch run of the same case: without the VBNC MIM
 slow gave 2.12 V, with the W 2 L 3 cascodes fast gave 2.08 V, and without the ceiling NB5 rose to
 1.62 V instead of 0.66 V. The worst devices left are the DAC's switch gates as the code loads at
