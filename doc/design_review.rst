@@ -11,7 +11,8 @@ their extracted layouts, the logic's kit cells reach 2.17 to 2.21 V in the last 
 three recorded attempts (below) leave them over 1.98 V at tt and fast. Every other device is held
 to 1.98 V by the project rows stress_own and stress_iref_late (the state with both supplies up
 before IREF), met at every corner and both VDDA levels in the last whole CI run, and at the six
-crossings in runs outside CI (doc/crossings.md). signoff/pending lists only the locked row.
+crossings in runs outside CI (doc/crossings.md). signoff/pending lists the locked row and findings 31 and 32,
+which are not built yet.
 
 First review
 ------------

@@ -67,9 +67,9 @@ XMCLK VCLA EN VMID VMID sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.12 ad=0.12 p
 
 * middle-node keepers
 * NA and NB each have a string of about 2 MOhm to VMID, because they float while VDD or IREF is
-* missing. Each string ends in an lvt pfet gated by MKG, which must be off in operation (VMID - VDD is at
-* most 0.1 V) to keep the keeper's current out of GN's side. It must still conduct with VDD held at
-* 1.0 V, because only the keeper's current then holds NA high enough for MAP.
+* missing. Each string ends in an lvt pfet gated by MKG, which must be off in operation (VMID - VDD
+* is at most 0.1 V) to keep the keeper's current out of GN's side. It must still conduct with VDD
+* held at 1.0 V, because only the keeper's current then holds NA high enough for MAP.
 XRKA1 NA  KA1  VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 XRKA2 KA1 KA2  VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 XMKA  KA2 MKG VMID VMID sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
