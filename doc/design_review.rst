@@ -1071,3 +1071,11 @@ landed design (VDDA 3.6 V). Step 3 changed several parts at once (the sense, the
 the DAC floors and KN's floor). MAPC's gate switch back on VDD left MP2R at 1.895 V (scratch
 run to 34 us), so that switch is not the cause; the other parts were not taken out one by one. The parts added are on VDD or
 low-voltage nodes outside the drawn core; the VBNC MIM (1,600 um2) is the only one of any size.
+
+Every device of the project's own still over 1.88 V in the CI run's stress and stress_iref_late
+runs, none of them mended: MP1, MP1R and the pilot XMPPIL (all across XP or XPR to VDDA) in the
+falling step at 48 us, 1.91 to 1.95 V at every corner on VDDA 3.6 V; MP2R as the amplifier wakes
+with IREF last, 1.91 V at tt and slow; the DAC's switches, 1.94 to 1.96 V at fast; the divider's
+switches XMS2 and XMS4 from gate to well, 1.95 and 1.93 V at fast; the input device XM2 from gate
+to well, 1.90 V at fast. The parts added on VDD (the bias sense, XMSEF and the DAC floors) see VDD
+itself, 1.90 V at fast, like the other devices on VDD alone listed under attempt 5.
