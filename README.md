@@ -201,7 +201,7 @@ The times are read from the run folders' file times.
 | hensta_output | output_loops | 3 | 0.4 | 1.0 |
 
 signoff starts the runs in the order of the rows, the locked file's first and then the project's
-own, and the last runs (startup_iref_late and logic_codes) ended about 18 minutes after CI
+own, and the last runs (startup_iref_late and logic_codes) ended about 19 minutes after CI
 started. logic_codes runs as two halves of the count (the rows' parameter part); with the routed
 netlist's clock tree and hold delays and every kit cell extracted, each half takes about twice as
 long as before. Every transistor-level run spends most of its time evaluating the devices, so the
