@@ -385,6 +385,12 @@ end gives each run.
        VBNC is missing; floors on the DAC's line nodes and on KN, smaller DAC cascodes, a ceiling
        on NB5 and a MIM on VBNC (record below)
      - stress_iref_late bench and project row at every corner and both VDDA levels
+   * - 36
+     - Datasheet allowed any ramp or IREF order
+     - Ramps far under 10 us, or IREF removed and restored under both supplies, exceed 1.98 V
+     - misleads users
+     - 10 us ramps, IREF down after VDD, start-up conditions named
+     - no bench runs them
 
 Kit-cell internal nodes, recorded run
 -------------------------------------

@@ -140,7 +140,7 @@ marked thin. doc/datasheet.md gives every row at each corner.
 | dnl | 0.5 LSB | dnl, 200 model instances | 0.27 LSB (0.26 and 0.27, two seeds) | slow |
 | inl_stretch | 1.0 LSB | dnl, 200 model instances | 0.32 LSB | slow |
 | power | 2.5 mW | power | 1.58 mW | tt, code 128, gain 4 |
-| startup | 10 us | startup, either supply first | 2.86 us | slow, VDDA first |
+| startup | 10 us | startup, either supply first, code 128 on gain 4 loaded 1.5 us after the later supply, 10 us ramps | 2.86 us | slow, VDDA first |
 | model_agreement | 15 % | model | 1.37 % (0.14 to 1.37) | slow |
 | logic_bench | 0 | logic (Icarus) | 0 of 2075 checks | |
 | logic_reset | 0 | logic (Icarus) | 0 unknown outputs | |
@@ -149,7 +149,7 @@ marked thin. doc/datasheet.md gives every row at each corner.
 | flow_hold | 0 ns | flow, 5 % derate | 0.158 ns | fast |
 | stress_own (project) | 1.98 V | stress, every device outside the kit's cells | 1.96 V (1.84 to 1.96), thin | fast |
 | stress_iref_late (project) | 1.98 V | stress_iref_late, the same with both supplies up before IREF | 1.96 V (1.74 to 1.96), thin | fast |
-| startup_iref_late (project) | 10 us | startup, IREF after the later supply | 6.27 us (5.24 to 6.27) | slow |
+| startup_iref_late (project) | 10 us | startup, IREF after the later supply, the same code, load time and ramps | 6.27 us (5.24 to 6.27) | slow |
 | line_weights (project) | 0.5 LSB | transfer | 0.04 LSB | slow |
 | offset_corners (project) | +-25 mV | offset, 30 samples | 16.1 mV (12.2 mV at fast) | slow |
 | vmid_tracking (project) | 50 mV | stress | 42.9 mV, thin | fast, VDDA 3.6 V |

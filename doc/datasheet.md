@@ -67,10 +67,15 @@ predicts the same, because it is 9.5 % high at slow and 11.0 % low at fast.
 The sign-off corners are tt (tt, 1.8 V, 3.3 V, 27 C), slow (ss, 1.7 V, 3.0 V, -40 C, resistors
 and capacitors high) and fast (ff, 1.9 V, 3.6 V, 85 C, low).
 
-The supplies and IREF may come up and go down in any order. IREF may flow before VDD is up, and
-it may also arrive after both supplies: until it does, a bias sense on VDD holds the class-AB
-middle nodes at VMID and OUT stays near VSS. Start-up is timed from the later of the supplies and
-IREF.
+The supplies may come up and go down in any order, each ramping over 10 us or longer, as in the
+stress bench; much faster ramps take devices of the amplifier and the output stage past the
+1.98 V rating. IREF may flow before VDD is up, and it may also arrive after both supplies: until
+it does, a bias sense on VDD holds the class-AB middle nodes at VMID and OUT stays near VSS. IREF
+may go down only after VDD; taking it away and restoring it with both supplies up takes devices of
+the output stage past 1.98 V. Start-up is timed from the later of the supplies and IREF; the
+figures below have 10 us ramps and code 128 on gain 4 loaded 1.5 us after the later supply. A
+full-scale code and faster ramps take longer, because the DAC's gate line IDAC charges from IREF
+alone.
 
 ## Results
 
@@ -96,8 +101,8 @@ worst value over the row's parameters at that corner (load, gain, VDDA, samples)
 | DNL, 99th percentile of 200 instances | 0.5 LSB | | 0.27 LSB | | dnl | model |
 | INL, 99th percentile of 200 instances (stretch) | 1.0 LSB | | 0.32 LSB | | dnl | model |
 | Model against transistors, settling | 15 % | 0.1 % | 1.4 % | 0.6 % | model | model and schematic |
-| Start-up, either supply first | 10 us | 1.92 us | 2.86 us | 1.82 us | startup | schematic |
-| Start-up, IREF after the later supply | 10 us | 5.76 us | 6.27 us | 5.24 us | startup | schematic |
+| Start-up, either supply first (code 128, gain 4, loaded 1.5 us after the later supply, 10 us ramps) | 10 us | 1.92 us | 2.86 us | 1.82 us | startup | schematic |
+| Start-up, IREF after the later supply (the same code, load time and ramps) | 10 us | 5.76 us | 6.27 us | 5.24 us | startup | schematic |
 | Largest voltage across a device | 1.98 V | 2.19 V, open | 2.17 V, open | 2.21 V, open | stress | schematic, kit cells extracted |
 | Largest voltage across a device outside the kit's cells | 1.98 V | 1.94 V | 1.92 V | 1.96 V | stress | schematic, kit cells extracted |
 | The same, IREF after both supplies | 1.98 V | 1.91 V | 1.91 V | 1.96 V | stress_iref_late | schematic, kit cells extracted |
@@ -110,12 +115,13 @@ worst value over the row's parameters at that corner (load, gain, VDDA, samples)
 | Routed logic, setup slack, 5 % derate | 0 ns | | 7.71 ns | 9.19 ns | flow | routed |
 | Routed logic, hold slack, 5 % derate | 0 ns | | 0.532 ns | 0.158 ns | flow | routed |
 
-The slow corner's unit-cell sigma in the dnl bench is 1.04 to 1.13 % (64 cells, two seeds). One
-row is open. The stress row fails at every corner, set by the internal stack nodes of the logic's
-kit cells (nor3_1, and3_1 and or3_1 of the decoder), which are out of reach with this kit's cells
-(doc/design_review.rst records the three attempts). Every device outside them stays under the
-1.98 V rating. Start-up is slowest when IREF arrives last, because the fold sinks follow IREF
-through a 100 kOhm gate filter and the DAC's gate line charges from IREF.
+The slow corner's unit-cell sigma in the dnl bench is 1.04 to 1.13 % (64 cells, two seeds). One row
+is open. The stress row fails at every corner, set by the internal stack nodes of the logic's kit
+cells (nor3_1, and3_1 and or3_1 of the decoder), which are out of reach with this kit's cells
+(doc/design_review.rst records the three attempts). Under the operating conditions above, every
+device outside them stays under the 1.98 V rating. Start-up is slowest when IREF arrives last,
+because the fold sinks follow IREF through a 100 kOhm gate filter and the DAC's gate line charges
+from IREF.
 
 ## Model
 
