@@ -174,34 +174,35 @@ specification's ranges.
 
 ## CI time
 
-The last CI run on a clean clone took 20.4 minutes on 8 cores, with 128 minutes of CPU time. It
-spent 1.6 minutes on `make sim CODE=128` (with the environment and the layout), 1.5 for the model
-and the generated views (the flow runs once for the logic netlist), and then the two
-configurations side by side. The table gives each bench's span from its first run's start to its
-last run's end, and the sum of its runs' durations, which were stretched by sharing the cores.
-The times are read from the run folders' file times.
+The last CI run on a clean clone (at 3f13ac4, with an empty HOME) took 13.9 minutes on 8 cores,
+with 89 minutes of CPU time; a run of the same commit earlier the same day took 15.5 minutes and
+101 CPU minutes. It spent 1.1 minutes on `make sim CODE=128` (with the environment and the
+layout), 1.2 for the tests, the model and the generated views (the flow runs once for the logic
+netlist), and then the two configurations side by side. The table gives each bench's span from
+its first run's start to its last run's end, and the sum of its runs' durations, which were
+stretched by sharing the cores. The times are read from the run folders' file times.
 
 | Configuration | Bench | Runs | Span, min | Sum of runs, min |
 |---|---|---|---|---|
-| hensta | logic_codes | 6 | 7.2 | 34.3 |
-| hensta | stress | 6 | 5.8 | 24.2 |
-| hensta | startup | 12 | 11.2 | 17.9 |
-| hensta | settle | 7 | 9.1 | 11.8 |
-| hensta | offset | 90 | 11.8 | 9.6 |
-| hensta | transfer | 3 | 3.7 | 9.9 |
-| hensta | model | 3 | 3.0 | 7.8 |
-| hensta | stress_iref_late | 6 | 2.5 | 4.4 |
-| hensta | flow | 1 | 1.6 | 1.6 |
-| hensta | stability | 12 | 0.7 | 1.3 |
-| hensta | power | 1 | 0.7 | 0.7 |
-| hensta | dnl | 2 | 0.3 | 0.5 |
+| hensta | logic_codes | 6 | 4.3 | 20.4 |
+| hensta | stress | 6 | 4.1 | 17.0 |
+| hensta | startup | 12 | 7.4 | 13.3 |
+| hensta | settle | 7 | 6.5 | 9.1 |
+| hensta | transfer | 3 | 2.7 | 7.1 |
+| hensta | offset | 90 | 7.9 | 6.4 |
+| hensta | model | 3 | 1.9 | 5.1 |
+| hensta | stress_iref_late | 6 | 1.6 | 3.1 |
+| hensta | flow | 1 | 1.1 | 1.1 |
+| hensta | stability | 12 | 0.5 | 0.9 |
+| hensta | power | 1 | 0.5 | 0.5 |
+| hensta | dnl | 2 | 0.2 | 0.4 |
 | hensta | dac_cell | 4 | 0.1 | 0.1 |
 | hensta | logic | 1 | under 0.1 | under 0.1 |
-| hensta | faults (three patched copies) | | 0.7 | |
-| hensta_output | output_loops | 3 | 0.4 | 1.0 |
+| hensta | faults (three patched copies) | | 0.5 | |
+| hensta_output | output_loops | 3 | 0.3 | 0.8 |
 
 signoff starts the runs in the order of the rows, the locked file's first and then the project's
-own, and the last runs (startup_iref_late and logic_codes) ended about 19 minutes after CI
+own, and the last runs (startup_iref_late and logic_codes) ended about 13 minutes after CI
 started. logic_codes runs as two halves of the count (the rows' parameter part); with the routed
 netlist's clock tree and hold delays and every kit cell extracted, each half takes about twice as
 long as before. Every transistor-level run spends most of its time evaluating the devices, so the
@@ -210,7 +211,7 @@ the stress run read MP2's peak 21 mV low, so it stays at 50 ns), and each DAC li
 instead of one a unit. The replica loop bench finds its gate voltages on a slow ramp in time: a DC
 sweep under the sign-off's HSPICE compatibility mode runs the whole operating-point ladder, gmin
 stepping included, at every point, which took 4 minutes a corner alone and 14 under load. The whole
-CI run takes about 130 CPU minutes, so a machine of 2 cores needs a little over an hour.
+CI run has taken 89 to 128 CPU minutes, so a machine of 2 cores needs about 45 to 65 minutes.
 
 ## Tools
 
