@@ -386,10 +386,10 @@ end gives each run.
        on NB5 and a MIM on VBNC (record below)
      - stress_iref_late bench and project row at every corner and both VDDA levels
    * - 36
-     - Datasheet allowed any ramp or IREF order
-     - Ramps far under 10 us, or IREF removed and restored under both supplies, exceed 1.98 V
+     - Datasheet allowed unsafe ramps and IREF orders
+     - Fast ramps, IREF back under VDDA, slow late IREF ramps exceed 1.98 V
      - misleads users
-     - 10 us ramps, IREF down after VDD, start-up conditions named
+     - 10 us ramps; IREF down after VDD, back after VDDA, late within 1 us
      - no bench runs them
 
 Kit-cell internal nodes, recorded run
