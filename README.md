@@ -174,44 +174,50 @@ specification's ranges.
 
 ## CI time
 
-The last CI run on a clean clone (at 3f13ac4, with an empty HOME) took 13.9 minutes on 8 cores,
-with 89 minutes of CPU time; a run of the same commit earlier the same day took 15.5 minutes and
-101 CPU minutes. It spent 1.1 minutes on `make sim CODE=128` (with the environment and the
-layout), 1.2 for the tests, the model and the generated views (the flow runs once for the logic
-netlist), and then the two configurations side by side. The table gives each bench's span from
-its first run's start to its last run's end, and the sum of its runs' durations, which were
-stretched by sharing the cores. The times are read from the run folders' file times.
+Two CI runs on a clean clone with an empty HOME are recorded, of the same circuits and benches. The
+run at 3f13ac4 took 13.9 minutes on 8 cores, with 89 minutes of CPU time (a run of the same commit
+earlier the same day took 15.5 minutes and 101 CPU minutes). It spent 1.1 minutes on `make sim
+CODE=128` (with the environment and the layout), 1.2 for the tests, the model and the generated
+views (the flow runs once for the logic netlist), and then the two configurations side by side. The
+run at fa53ccd, on a virtual machine whose 8 cores read 2.0 GHz, took 31.3 minutes and 207 CPU
+minutes: 1.6 on `make sim`, 1.8 for the tests and views, and each bench's runs summed two to four
+times as long; its figures were the same. The table gives each bench's span from its first run's
+start to its last run's end, and the sum of its runs' durations, which were stretched by sharing
+the cores. The times are read from the run folders' file times.
 
-| Configuration | Bench | Runs | Span, min | Sum of runs, min |
-|---|---|---|---|---|
-| hensta | logic_codes | 6 | 4.3 | 20.4 |
-| hensta | stress | 6 | 4.1 | 17.0 |
-| hensta | startup | 12 | 7.4 | 13.3 |
-| hensta | settle | 7 | 6.5 | 9.1 |
-| hensta | transfer | 3 | 2.7 | 7.1 |
-| hensta | offset | 90 | 7.9 | 6.4 |
-| hensta | model | 3 | 1.9 | 5.1 |
-| hensta | stress_iref_late | 6 | 1.6 | 3.1 |
-| hensta | flow | 1 | 1.1 | 1.1 |
-| hensta | stability | 12 | 0.5 | 0.9 |
-| hensta | power | 1 | 0.5 | 0.5 |
-| hensta | dnl | 2 | 0.2 | 0.4 |
-| hensta | dac_cell | 4 | 0.1 | 0.1 |
-| hensta | logic | 1 | under 0.1 | under 0.1 |
-| hensta | faults (three patched copies) | | 0.5 | |
-| hensta_output | output_loops | 3 | 0.3 | 0.8 |
+| Configuration | Bench | Runs | 3f13ac4 span, min | 3f13ac4 sum, min | fa53ccd span, min | fa53ccd sum, min |
+|---|---|---|---|---|---|---|
+| hensta | logic_codes | 6 | 4.3 | 20.4 | 10.1 | 56.0 |
+| hensta | stress | 6 | 4.1 | 17.0 | 6.2 | 34.7 |
+| hensta | startup | 12 | 7.4 | 13.3 | 2.5 | 27.0 |
+| hensta | settle | 7 | 6.5 | 9.1 | 2.9 | 17.4 |
+| hensta | transfer | 3 | 2.7 | 7.1 | 5.2 | 14.7 |
+| hensta | offset | 90 | 7.9 | 6.4 | 0.4 | 22.1 |
+| hensta | model | 3 | 1.9 | 5.1 | 5.1 | 13.6 |
+| hensta | stress_iref_late | 6 | 1.6 | 3.1 | 1.2 | 6.2 |
+| hensta | flow | 1 | 1.1 | 1.1 | 2.7 | 2.7 |
+| hensta | stability | 12 | 0.5 | 0.9 | 0.3 | 3.0 |
+| hensta | power | 1 | 0.5 | 0.5 | 1.3 | 1.3 |
+| hensta | dnl | 2 | 0.2 | 0.4 | 0.8 | 1.5 |
+| hensta | dac_cell | 4 | 0.1 | 0.1 | 0.1 | 0.2 |
+| hensta | logic | 1 | under 0.1 | under 0.1 | under 0.1 | under 0.1 |
+| hensta | faults (three patched copies) |  | 0.5 |  | 1.6 |  |
+| hensta_output | output_loops | 3 | 0.3 | 0.8 | 0.7 | 2.0 |
 
 signoff starts the runs in the order of the rows, the locked file's first and then the project's
-own, and the last runs (startup_iref_late and logic_codes) ended about 13 minutes after CI
-started. logic_codes runs as two halves of the count (the rows' parameter part); with the routed
-netlist's clock tree and hold delays and every kit cell extracted, each half takes about twice as
-long as before. Every transistor-level run spends most of its time evaluating the devices, so the
-largest step was widened where no figure moved (transfer to 50 ns, start-up to 20 ns; at 200 ns
-the stress run read MP2's peak 21 mV low, so it stays at 50 ns), and each DAC line has one cascode
-instead of one a unit. The replica loop bench finds its gate voltages on a slow ramp in time: a DC
-sweep under the sign-off's HSPICE compatibility mode runs the whole operating-point ladder, gmin
-stepping included, at every point, which took 4 minutes a corner alone and 14 under load. The whole
-CI run has taken 89 to 128 CPU minutes, so a machine of 2 cores needs about 45 to 65 minutes.
+own, and the last runs (startup_iref_late and logic_codes) ended about 13 minutes after CI started
+in the run at 3f13ac4, and about 30 minutes after in the one at fa53ccd. logic_codes runs as two
+halves of the count (the rows' parameter part); with the routed netlist's clock tree and hold
+delays and every kit cell extracted, each half takes about twice as long as before. Every
+transistor-level run spends most of its time evaluating the devices, so the largest step was
+widened where no figure moved (transfer to 50 ns, start-up to 20 ns; at 200 ns the stress run read
+MP2's peak 21 mV low, so it stays at 50 ns), and each DAC line has one cascode instead of one a
+unit. The replica loop bench finds its gate voltages on a slow ramp in time: a DC sweep under the
+sign-off's HSPICE compatibility mode runs the whole operating-point ladder, gmin stepping included,
+at every point, which took 4 minutes a corner alone and 14 under load. The earlier whole CI runs
+took 89 to 128 CPU minutes, so a machine of 2 cores needs about 45 to 65 minutes; the run on the 2.0 GHz
+machine took 207 CPU minutes, over the 200 minute budget, and 2 cores of that speed would need
+about 105.
 
 ## Tools
 
