@@ -187,19 +187,19 @@ the cores. The times are read from the run folders' file times.
 
 | Configuration | Bench | Runs | 3f13ac4 span, min | 3f13ac4 sum, min | fa53ccd span, min | fa53ccd sum, min |
 |---|---|---|---|---|---|---|
-| hensta | logic_codes | 6 | 4.3 | 20.4 | 10.1 | 56.0 |
-| hensta | stress | 6 | 4.1 | 17.0 | 6.2 | 34.7 |
-| hensta | startup | 12 | 7.4 | 13.3 | 2.5 | 27.0 |
-| hensta | settle | 7 | 6.5 | 9.1 | 2.9 | 17.4 |
-| hensta | transfer | 3 | 2.7 | 7.1 | 5.2 | 14.7 |
-| hensta | offset | 90 | 7.9 | 6.4 | 0.4 | 22.1 |
+| hensta | logic_codes | 6 | 4.3 | 20.4 | 11.6 | 56.0 |
+| hensta | stress | 6 | 4.1 | 17.0 | 8.5 | 34.7 |
+| hensta | startup | 12 | 7.4 | 13.3 | 18.2 | 27.0 |
+| hensta | settle | 7 | 6.5 | 9.1 | 14.5 | 17.4 |
+| hensta | transfer | 3 | 2.7 | 7.1 | 5.8 | 14.7 |
+| hensta | offset | 90 | 7.9 | 6.4 | 19.1 | 22.1 |
 | hensta | model | 3 | 1.9 | 5.1 | 5.1 | 13.6 |
-| hensta | stress_iref_late | 6 | 1.6 | 3.1 | 1.2 | 6.2 |
+| hensta | stress_iref_late | 6 | 1.6 | 3.1 | 3.4 | 6.2 |
 | hensta | flow | 1 | 1.1 | 1.1 | 2.7 | 2.7 |
-| hensta | stability | 12 | 0.5 | 0.9 | 0.3 | 3.0 |
+| hensta | stability | 12 | 0.5 | 0.9 | 1.6 | 3.0 |
 | hensta | power | 1 | 0.5 | 0.5 | 1.3 | 1.3 |
 | hensta | dnl | 2 | 0.2 | 0.4 | 0.8 | 1.5 |
-| hensta | dac_cell | 4 | 0.1 | 0.1 | 0.1 | 0.2 |
+| hensta | dac_cell | 4 | 0.1 | 0.1 | 0.2 | 0.2 |
 | hensta | logic | 1 | under 0.1 | under 0.1 | under 0.1 | under 0.1 |
 | hensta | faults (three patched copies) |  | 0.5 |  | 1.6 |  |
 | hensta_output | output_loops | 3 | 0.3 | 0.8 | 0.7 | 2.0 |
