@@ -387,9 +387,9 @@ end gives each run.
      - stress_iref_late bench and project row at every corner and both VDDA levels
    * - 36
      - Datasheet allowed unsafe ramps and IREF orders
-     - Fast ramps, IREF back under VDDA, slow late IREF ramps exceed 1.98 V
+     - Fast ramps, IREF back under VDDA, late IREF ramps faster or slower than 1 us exceed 1.98 V
      - misleads users
-     - 10 us ramps; IREF down after VDD, back after VDDA, late within 1 us
+     - 10 us ramps; IREF down after VDD, back after VDDA, late over 1 us
      - no bench runs them
 
 Kit-cell internal nodes, recorded run

@@ -70,14 +70,14 @@ and capacitors high) and fast (ff, 1.9 V, 3.6 V, 85 C, low).
 The supplies may come up and go down in any order, each ramping over 10 us or longer, as in the
 stress bench; much faster ramps take devices of the amplifier and the output stage past the 1.98 V
 rating. IREF may flow before VDD is up, and it may also arrive after both supplies, ramping in over
-1 us or less as in the stress_iref_late bench; until it arrives, a bias sense on VDD holds the
-class-AB middle nodes at VMID and OUT stays near VSS. Slower ramps after both supplies take the
-amplifier's input pair and its tails past 1.98 V. IREF may go down only after VDD, and once it has
-gone it may return only after VDDA has gone down as well: restoring it while VDDA is up, with VDD
-up or down, takes devices of the output stage past 1.98 V. Start-up is timed from the later of the
-supplies and IREF; the figures below have 10 us ramps and code 128 on gain 4 loaded 1.5 us after
-the later supply. A full-scale code and faster ramps take longer, because the DAC's gate line IDAC
-charges from IREF alone.
+1 us as in the stress_iref_late bench; until it arrives, a bias sense on VDD holds the class-AB
+middle nodes at VMID and OUT stays near VSS. Faster ramps after both supplies take the amplifier's
+enable sink past 1.98 V at fast, and slower ramps take its input pair and tails past it. IREF may
+go down only after VDD, and once it has gone it may return only after VDDA has gone down as well:
+restoring it while VDDA is up, with VDD up or down, takes devices of the output stage past 1.98 V.
+Start-up is timed from the later of the supplies and IREF; the figures below have 10 us ramps and
+code 128 on gain 4 loaded 1.5 us after the later supply. A full-scale code and faster ramps take
+longer, because the DAC's gate line IDAC charges from IREF alone.
 
 ## Results
 
