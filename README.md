@@ -175,9 +175,9 @@ specification's ranges.
 ## CI time
 
 CI runs on clean clones with an empty HOME on two machines are recorded, of the same circuits and
-benches. The run at 3f13ac4 took 13.9 minutes on 8 cores, with 89 minutes of CPU time (a run of the
-same commit earlier the same day took 15.5 minutes and 101 CPU minutes). It spent 1.1 minutes on
-`make sim CODE=128` (with the environment and the layout), 1.2 for the tests, the model and the
+benches. The run at fb0ee72, on 8 cores that read 2.4 GHz, took 13.0 minutes with 81 minutes of CPU
+time (the run at 3f13ac4 took 13.9 minutes and 89 CPU minutes). It spent 1.2 minutes on
+`make sim CODE=128` (with the environment and the layout), then the tests, the model and the
 generated views (the flow runs once for the logic netlist), and then the two configurations side by
 side. The run at cdba6cb, on a virtual machine whose 8 cores read 2.0 GHz, took 32.6 minutes and
 210 CPU minutes: 2.3 on `make sim`, 2.2 for the tests and views, and each bench's runs summed two
@@ -186,17 +186,17 @@ minutes and 207 CPU minutes). The table gives each bench's span from its first r
 last run's end, and the sum of its runs' durations, which were stretched by sharing the cores. The
 times are read from the run folders' file times.
 
-| Configuration | Bench | Runs | 3f13ac4 span, min | 3f13ac4 sum, min | cdba6cb span, min | cdba6cb sum, min |
+| Configuration | Bench | Runs | fb0ee72 span, min | fb0ee72 sum, min | cdba6cb span, min | cdba6cb sum, min |
 |---|---|---|---|---|---|---|
-| hensta | logic_codes | 6 | 4.3 | 20.4 | 11.5 | 53.8 |
-| hensta | stress | 6 | 4.1 | 17.0 | 9.0 | 36.6 |
-| hensta | startup | 12 | 7.4 | 13.3 | 17.8 | 26.6 |
-| hensta | settle | 7 | 6.5 | 9.1 | 14.8 | 18.6 |
-| hensta | transfer | 3 | 2.7 | 7.1 | 6.1 | 14.9 |
-| hensta | offset | 90 | 7.9 | 6.4 | 19.2 | 22.9 |
-| hensta | model | 3 | 1.9 | 5.1 | 5.7 | 13.2 |
-| hensta | stress_iref_late | 6 | 1.6 | 3.1 | 4.2 | 6.6 |
-| hensta | flow | 1 | 1.1 | 1.1 | 2.5 | 2.5 |
+| hensta | logic_codes | 6 | 3.9 | 16.1 | 11.5 | 53.8 |
+| hensta | stress | 6 | 3.6 | 14.9 | 9.0 | 36.6 |
+| hensta | startup | 12 | 6.6 | 12.5 | 17.8 | 26.6 |
+| hensta | settle | 7 | 6.4 | 8.1 | 14.8 | 18.6 |
+| hensta | transfer | 3 | 2.5 | 7.0 | 6.1 | 14.9 |
+| hensta | offset | 90 | 7.0 | 6.3 | 19.2 | 22.9 |
+| hensta | model | 3 | 2.1 | 5.7 | 5.7 | 13.2 |
+| hensta | stress_iref_late | 6 | 1.2 | 2.2 | 4.2 | 6.6 |
+| hensta | flow | 1 | 1.2 | 1.2 | 2.5 | 2.5 |
 | hensta | stability | 12 | 0.5 | 0.9 | 1.7 | 3.3 |
 | hensta | power | 1 | 0.5 | 0.5 | 1.3 | 1.3 |
 | hensta | dnl | 2 | 0.2 | 0.4 | 0.8 | 1.4 |
@@ -207,7 +207,7 @@ times are read from the run folders' file times.
 
 signoff starts the runs in the order of the rows, the locked file's first and then the project's
 own, and the last runs (startup_iref_late and logic_codes) ended about 13 minutes after CI started
-in the run at 3f13ac4, and about 31 minutes after in the one at cdba6cb. logic_codes runs as two
+in the run at fb0ee72, and about 31 minutes after in the one at cdba6cb. logic_codes runs as two
 halves of the count (the rows' parameter part); with the routed netlist's clock tree and hold
 delays and every kit cell extracted, each half takes about twice as long as before. Every
 transistor-level run spends most of its time evaluating the devices, so the largest step was
@@ -216,7 +216,7 @@ MP2's peak 21 mV low, so it stays at 50 ns), and each DAC line has one cascode i
 unit. The replica loop bench finds its gate voltages on a slow ramp in time: a DC sweep under the
 sign-off's HSPICE compatibility mode runs the whole operating-point ladder, gmin stepping included,
 at every point, which took 4 minutes a corner alone and 14 under load. The earlier whole CI runs
-took 89 to 128 CPU minutes, so a machine of 2 cores needs about 45 to 65 minutes; the runs on the
+took 81 to 128 CPU minutes, so a machine of 2 cores needs about 41 to 65 minutes; the runs on the
 2.0 GHz machine took 207 and 210 CPU minutes, over the 200 minute budget, and 2 cores of that speed
 would need about 105.
 
