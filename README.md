@@ -215,10 +215,10 @@ widened where no figure moved (transfer to 50 ns, start-up to 20 ns; at 200 ns t
 MP2's peak 21 mV low, so it stays at 50 ns), and each DAC line has one cascode instead of one a
 unit. The replica loop bench finds its gate voltages on a slow ramp in time: a DC sweep under the
 sign-off's HSPICE compatibility mode runs the whole operating-point ladder, gmin stepping included,
-at every point, which took 4 minutes a corner alone and 14 under load. The earlier whole CI runs
-took 81 to 128 CPU minutes, so a machine of 2 cores needs about 41 to 65 minutes; the runs on the
-2.0 GHz machine took 207 and 210 CPU minutes, over the 200 minute budget, and 2 cores of that speed
-would need about 105.
+at every point, which took 4 minutes a corner alone and 14 under load. The whole CI runs on the
+faster machines took 81 to 128 CPU minutes, so a machine of 2 cores needs about 41 to 65 minutes;
+the runs on the 2.0 GHz machine took 207 and 210 CPU minutes, over the 200 minute budget, and 2
+cores of that speed would need about 105.
 
 ## Tools
 
